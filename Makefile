@@ -1,0 +1,55 @@
+# lirmac build and test.
+#   make netlist   netlist the xschem leaf cells into build/xschem/
+#   make column    the main job: the whole column at the typical corner (signoff sim)
+#   make check     the project's own tests (measurement code), seconds
+#   make test      what CI runs: netlists, own tests, `signoff run` on every
+#                  configuration in signoff/, then the pending list
+SHELL      := /bin/bash
+PDK_ROOT   ?= /opt/pdk
+XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON     ?= python3
+CELLS      := lirmac_bitcell lirmac_prech lirmac_thresh lirmac_comp lirmac_trim
+NETLISTS   := $(CELLS:%=build/xschem/%.spice)
+CONFIGS    := $(wildcard signoff/*.toml)
+CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all schematics netlist column check test signoff pending clean
+all: netlist
+
+netlist: $(NETLISTS)
+
+# The typed-out schematics (lirmac_bitcell.sch is hand-written).
+schematics:
+	for g in comp trim prech thresh; do $(PYTHON) tools/gen_$$g.py; done
+
+# xschem writes the top cell with its .subckt line commented out; the levels
+# above and the benches need it as a subcircuit, so the two lines are restored.
+# xschem's exit code is not trusted: the netlist must exist and hold the subckt.
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	@rm -f $@
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem $< > build/xschem/$*.log 2>&1 || true
+	@test -s $@ || { echo "xschem wrote no netlist for $*"; cat build/xschem/$*.log; exit 1; }
+	@sed -i 's/^\*\*\.subckt /.subckt /; s/^\*\*\.ends/.ends/' $@
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
+
+column: netlist
+	signoff sim signoff/lirmac.toml column --corner tt
+
+check: netlist
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlist
+	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+
+pending:
+	@echo "== signoff/pending: what is not met or not built yet"; cat signoff/pending
+
+# The pending list is printed whatever the verdicts were; the status is kept.
+test: netlist
+	@st=0; $(PYTHON) -m pytest -q tests || st=1; \
+	for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || st=1; done; \
+	$(MAKE) --no-print-directory pending; exit $$st
+
+clean:
+	rm -rf build

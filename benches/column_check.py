@@ -1,0 +1,563 @@
+#!/usr/bin/env python3
+"""The main-function sequence of the lirmac macro, its decks and its check.
+
+One module holds the sequence, so the decks that drive it and the check that
+judges it cannot drift apart:
+
+  python3 benches/column_check.py decks     writes benches/column.sp,
+                                            benches/power.sp and
+                                            benches/kickback.sp
+  python3 benches/column_check.py [LOG]     the column bench's post script:
+                                            reads run.log (default
+                                            $SIGNOFF_DIR/run.log) and prints
+                                            errors, margin_mv, fallbacks,
+                                            decisions
+
+The sequence (the plan, section 4; 20 ns slots, CLK 50 % duty):
+  a warm-up cycle; a mixed weight pattern written row by row; its one-hot
+  readback (IN = one row, T = 0, so DOUT = W[row]); the whole pattern
+  against T = N and N - 1; 0x00FF written and read at N = 8, 4, 0; all ones
+  written (eight rows a write slot); then 64 decisions back to back at 50 MS/s: every N in 0..16
+  against T = N and T = N - 1 (0 <= T <= 15), each one preceded by the
+  full-scale excursion of the other sign (N = 16, T = 0 before an expected
+  0; N = 0, T = 15 before an expected 1). Writes take their own slots with
+  CLK held low, so no decision is pending. IN and THR change at CLK fall +
+  0.1 ns for the next cycle: the input latches must hold them (R1).
+
+The deck echoes, for each judged cycle, one line
+  cyc K N T VREF VSUM DOUT_EARLY DOUT_LATE FB_MAX VDD
+VREF, VSUM at the strobe (the CLK pin's fall), DOUT at CLK fall + 2.5 ns (the
+valid time of the plan, section 2) and just before the next strobe, the
+fallback node's highest level in the cycle. The check expects DOUT = 1
+exactly when N >= T + 1; a wrong sample at either time, or a fallback, is an
+error. The margin is V(REF) - V(SUM) at the strobe, signed so that it is
+positive on the right side.
+"""
+import math
+import os
+import sys
+
+T0 = 5e-9            # first slot's start (CLK rise)
+PER = 20e-9          # slot length: 50 MS/s
+TR = 100e-12         # pin edges
+TRIM_CODE = 16       # mid code: TRIM4 = 1
+W_MIXED = 0xB26D     # the mixed pattern (bit i = row i)
+DOUT_VALID = 2.5e-9  # DOUT valid after CLK fall (the plan, section 2)
+LATE = 19.9e-9       # second sample: before the next strobe
+ROWS_PER_SLOT = 8    # writes: 2.2 ns a row (WD, then WWL for 1.5 ns)
+WSTEP = 2.2e-9
+TMAX = 1e-9          # largest time step: the edges set the step, not tstep
+
+STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+
+class CheckError(Exception):
+    """A log that cannot be judged (missing, garbled, incomplete)."""
+
+
+def expected(n, t):
+    """DOUT of an exact column: 1 when N = popcount(IN & W) >= T + 1."""
+    if not (0 <= n <= 16 and 0 <= t <= 15):
+        raise ValueError("N in 0..16 and T in 0..15, got N=%r T=%r" % (n, t))
+    return 1 if n >= t + 1 else 0
+
+
+def popcount(x):
+    return bin(x & 0xFFFF).count("1")
+
+
+def ones(n, rot):
+    """N ones on IN, rotated by rot rows (so every row takes part)."""
+    x = (1 << n) - 1
+    rot %= 16
+    return ((x << rot) | (x >> (16 - rot))) & 0xFFFF
+
+
+def near_threshold_cases():
+    """Every N in 0..16 against T = N and T = N - 1, 0 <= T <= 15: 32."""
+    cases = []
+    for n in range(17):
+        for t in (n, n - 1):
+            if 0 <= t <= 15:
+                cases.append((n, t))
+    return cases
+
+
+# A slot is a dict: kind 'compute' (IN, THR, check, label) or 'write'
+# (rows: list of (row, wd)), with W the weights after it.
+
+def _write_slots(w_new, w_now):
+    rows = [(r, (w_new >> r) & 1) for r in range(16)]
+    slots = []
+    for i in range(0, 16, ROWS_PER_SLOT):
+        slots.append({"kind": "write", "rows": rows[i:i + ROWS_PER_SLOT]})
+    return slots
+
+
+def sequence(part="column"):
+    """The slots of the main-function sequence.
+
+    part = 'column': the whole sequence; 'power': warm-up, all ones written,
+    the 64 back-to-back decisions; 'kickback': warm-up, all ones, then
+    N = T and T + 1 for T = 0, 8, 15."""
+    s = [{"kind": "compute", "IN": 0, "THR": 0, "check": False, "label": "warm-up"}]
+    if part == "column":
+        s += _write_slots(W_MIXED, None)
+        for r in range(16):
+            s.append({"kind": "compute", "IN": 1 << r, "THR": 0, "check": True,
+                      "label": "readback row %d" % r})
+        n = popcount(W_MIXED)
+        for t in (n, n - 1):
+            s.append({"kind": "compute", "IN": 0xFFFF, "THR": t, "check": True,
+                      "label": "mixed pattern"})
+        s += _write_slots(0x00FF, None)
+        for inp, t in ((0xFFFF, 8), (0xFFFF, 7), (0xFF00, 0), (0x0F0F, 3), (0x0F0F, 4)):
+            s.append({"kind": "compute", "IN": inp, "THR": t, "check": True,
+                      "label": "W = 0x00FF"})
+    s += _write_slots(0xFFFF, None)
+    if part in ("column", "power"):
+        for k, (n, t) in enumerate(near_threshold_cases()):
+            exc = (16, 0) if expected(n, t) == 0 else (0, 15)
+            s.append({"kind": "compute", "IN": ones(exc[0], 5 * k), "THR": exc[1],
+                      "check": True, "label": "full-scale excursion"})
+            s.append({"kind": "compute", "IN": ones(n, 3 * k + 1), "THR": t,
+                      "check": True, "label": "near threshold"})
+    elif part == "kickback":
+        for t in (0, 8, 15):
+            for n in (t, t + 1):
+                s.append({"kind": "compute", "IN": ones(n, t), "THR": t,
+                          "check": True, "label": "kickback"})
+    else:
+        raise ValueError(part)
+    # weights after each slot, and N of each compute slot
+    w = None
+    for sl in s:
+        if sl["kind"] == "write":
+            w = 0 if w is None else w
+            for r, b in sl["rows"]:
+                w = (w & ~(1 << r)) | (b << r)
+        else:
+            sl["W"] = w
+            sl["N"] = None if w is None else popcount(sl["IN"] & w)
+            if sl["check"] and sl["N"] is None:
+                raise ValueError("a judged cycle before any write")
+    return s
+
+
+# ------------------------------------------------------------------ decks
+
+def _pin_events(slots):
+    """Per pin, the list of (time, level) changes; levels 0/1."""
+    ev = {}
+
+    def put(pin, t, v):
+        ev.setdefault(pin, []).append((t, v))
+
+    pins = (["CLK", "WE", "WD", "TEST"] + ["IN%d" % i for i in range(16)]
+            + ["THR%d" % i for i in range(4)] + ["WWL%d" % i for i in range(16)]
+            + ["TRIM%d" % i for i in range(5)])
+    for p in pins:
+        put(p, 0.0, 0)
+    for i in range(5):
+        put("TRIM%d" % i, 0.0, (TRIM_CODE >> i) & 1)
+    for k, sl in enumerate(slots):
+        tk = T0 + k * PER
+        if sl["kind"] == "compute":
+            # IN, THR for this cycle: at the previous CLK fall + 0.1 ns (R1)
+            tset = max(tk - PER + 10.1e-9, 0.0)
+            for i in range(16):
+                put("IN%d" % i, tset, (sl["IN"] >> i) & 1)
+            for i in range(4):
+                put("THR%d" % i, tset, (sl["THR"] >> i) & 1)
+            put("CLK", tk, 1)
+            put("CLK", tk + PER / 2, 0)
+        else:
+            put("WE", tk + 0.3e-9, 1)
+            for j, (r, b) in enumerate(sl["rows"]):
+                put("WD", tk + 0.5e-9 + WSTEP * j, b)
+                put("WWL%d" % r, tk + 0.8e-9 + WSTEP * j, 1)
+                put("WWL%d" % r, tk + 2.3e-9 + WSTEP * j, 0)
+            put("WE", tk + 18.5e-9, 0)
+    out = {}
+    for p, lst in ev.items():
+        lst.sort(key=lambda x: x[0])
+        pts, last = [], None
+        for t, v in lst:
+            if t == 0.0:
+                last = v
+                pts = [(0.0, v)]
+                continue
+            if v == last:
+                continue
+            pts.append((t, last))
+            pts.append((t + TR, v))
+            last = v
+        out[p] = pts
+    return out
+
+
+def _fmt_t(t):
+    return "%.4gn" % (t * 1e9)
+
+
+def _pwl_lines(pin, pts):
+    lvl = lambda v: "{vdd}" if v else "0"
+    items = ["%s %s" % (_fmt_t(t), lvl(v)) for t, v in pts]
+    lines = ["v%s %s_s 0 pwl(" % (pin.lower(), pin)]
+    row = []
+    for it in items:
+        row.append(it)
+        if len(row) == 8:
+            lines.append("+ " + " ".join(row))
+            row = []
+    if row:
+        lines.append("+ " + " ".join(row))
+    lines.append("+ )")
+    lines.append("r%s %s_s %s 200" % (pin.lower(), pin, pin))
+    return lines
+
+
+PORTS = (["CLK"] + ["IN%d" % i for i in range(16)] + ["WWL%d" % i for i in range(16)]
+         + ["WD", "WE"] + ["THR%d" % i for i in range(4)]
+         + ["TRIM%d" % i for i in range(5)] + ["TEST", "DOUT"])
+
+
+def _head(title, about, slots, split):
+    n_c = sum(1 for s in slots if s["kind"] == "compute")
+    n_w = len(slots) - n_c
+    L = [title,
+         "* generated by benches/column_check.py; do not edit",
+         "*"]
+    L += ["* " + a for a in about]
+    L += ["*",
+          "* %d slots of 20 ns from %g ns: %d compute cycles (CLK 50 %% duty), %d write"
+          % (len(slots), T0 * 1e9, n_c, n_w),
+          "* slots (CLK low; WE, then WD and WWL[row] for 1.5 ns, 2.2 ns a row, eight",
+          "* rows a slot). IN and THR change at CLK fall + 0.1 ns for the next cycle",
+          "* (R1). TRIM = %d, TEST = 0."
+          % TRIM_CODE,
+          "* Pins through 200 ohm with 100 ps edges; VDD through 1 ohm; VCM from {vcm}",
+          "* through 500 ohm; DOUT loaded with 10 fF.",
+          "* Slot list (k: kind IN THR -> N, expected DOUT):"]
+    for k, s in enumerate(slots):
+        if s["kind"] == "write":
+            L.append("*   %3d write rows %s" % (k, " ".join("%d=%d" % rb for rb in s["rows"])))
+        else:
+            e = "-" if s["N"] is None else expected(s["N"], s["THR"])
+            L.append("*   %3d %s IN=%04X T=%d -> N=%s, DOUT=%s%s"
+                     % (k, s["label"], s["IN"], s["THR"], "-" if s["N"] is None else s["N"], e,
+                        "" if s["check"] else " (not judged)"))
+    L += ["",
+          ".include " + STDCELLS,
+          ".include $ROOT/spice/lirmac_ctrl.spice",
+          ".include $ROOT/spice/lirmac_column.spice",
+          ".include $ROOT/spice/lirmac.spice",
+          "",
+          "* supplies"]
+    if split:
+        L += ["vsup vdd_s 0 {vdd}", "rsup vdd_s VDD 1",
+              "vsupl vddl_s 0 {vdd}", "rsupl vddl_s VDDL 1"]
+    else:
+        L += ["vsup vdd_s 0 {vdd}", "rsup vdd_s VDD 1"]
+    L += ["vcms vcm_s 0 {vcm}", "rcms vcm_s VCM 500", "", "* pins"]
+    for p, pts in sorted(_pin_events(slots).items()):
+        L += _pwl_lines(p, pts)
+    L += ["", "* the macro"]
+    ports = " ".join(PORTS)
+    if split:
+        L += ["xdut VDD VDDL 0 VCM " + ports + " lirmac_split"]
+    else:
+        L += ["xdut VDD 0 VCM " + ports + " lirmac"]
+    L += ["cdout DOUT 0 10f", ""]
+    return L
+
+
+def _tfall(k):
+    return T0 + k * PER + PER / 2
+
+
+def column_deck():
+    slots = sequence("column")
+    about = ["lirmac column: the whole macro on transistors (schematic with wire loads),",
+             "the main function. benches/column_check.py (post) judges the cycles that",
+             "this deck echoes and prints errors, margin_mv, fallbacks, decisions."]
+    L = _head("lirmac column: main function of the whole macro at 50 MS/s", about, slots, False)
+    judged = [(k, s) for k, s in enumerate(slots) if s["kind"] == "compute" and s["check"]]
+    tend = _tfall(len(slots) - 1) + PER
+    L += [".tran 20p %s 0 %s" % (_fmt_t(tend), _fmt_t(TMAX)),
+          ".control",
+          "set num_threads=1",
+          "save v(xdut.xm.sum) v(xdut.xm.ref) v(dout) v(xdut.xm.xctrl.fb) v(vdd)",
+          "run",
+          "compose kk values " + " ".join(str(k) for k, _ in judged),
+          "compose nn values " + " ".join(str(s["N"]) for _, s in judged),
+          "compose tt values " + " ".join(str(s["THR"]) for _, s in judged),
+          "compose tf values " + " ".join("%.6e" % _tfall(k) for k, _ in judged),
+          "echo \"sched %d\"" % len(judged),
+          "let i = 0",
+          "while i < length(tf)",
+          "  let q_ts = tf[i]",
+          "  let q_te = tf[i] + %.4e" % DOUT_VALID,
+          "  let q_tl = tf[i] + %.4e" % LATE,
+          "  let q_tw = tf[i] + 9.8e-9",
+          "  let q_k = kk[i]",
+          "  let q_n = nn[i]",
+          "  let q_t = tt[i]",
+          "  let q_vr = 1e9",
+          "  let q_vs = 1e9",
+          "  let q_de = 1e9",
+          "  let q_dl = 1e9",
+          "  let q_fb = 1e9",
+          "  let q_vd = 1e9",
+          "  meas tran q_vr find v(xdut.xm.ref) at=$&q_ts",
+          "  meas tran q_vs find v(xdut.xm.sum) at=$&q_ts",
+          "  meas tran q_vd find v(vdd) at=$&q_ts",
+          "  meas tran q_de find v(dout) at=$&q_te",
+          "  meas tran q_dl find v(dout) at=$&q_tl",
+          "  meas tran q_fb max v(xdut.xm.xctrl.fb) from=$&q_ts to=$&q_tw",
+          "  echo \"cyc $&q_k $&q_n $&q_t $&q_vr $&q_vs $&q_de $&q_dl $&q_fb $&q_vd\"",
+          "  let i = i + 1",
+          "end",
+          ".endc",
+          ".end"]
+    return "\n".join(L) + "\n"
+
+
+def power_deck():
+    slots = sequence("power")
+    first = next(k for k, s in enumerate(slots) if s["kind"] == "compute" and s["check"])
+    t1 = T0 + first * PER
+    t2 = T0 + len(slots) * PER
+    about = ["lirmac power: mean power over the 64 back-to-back decisions of the",
+             "main-function sequence (all ones stored), at 50 MS/s; schematic with",
+             "wire loads. The macro is lirmac_split: the control logic (kit standard",
+             "cells: latches, phases, RWL/TE drivers, write driver) on VDDL, the",
+             "column, comparator and trim on VDD, each through 1 ohm. Printed, as the",
+             "sources deliver it (V x mean I):",
+             "  power_uw        all of it: VDD + VDDL + the VCM source (the row's figure)",
+             "  power_analog_uw column, comparator and trim on VDD, and the VCM source",
+             "  power_ctrl_uw   the control logic alone (its RWL and TE drives included)",
+             "  power_vcm_uw    the common-mode input's share",
+             "Window: from the first judged CLK rise (%.0f ns) to the end (%.0f ns)."
+             % (t1 * 1e9, t2 * 1e9)]
+    L = _head("lirmac power: mean power over the main-function sequence", about, slots, True)
+    L += [".tran 20p %s 0 %s" % (_fmt_t(t2), _fmt_t(TMAX)),
+          ".control",
+          "set num_threads=1",
+          "save vsup#branch vsupl#branch vcms#branch v(vdd_s) v(vcm_s)",
+          "run",
+          "let q_pv = -1e6 * v(vdd_s) * vsup#branch",
+          "let q_pl = -1e6 * v(vdd_s) * vsupl#branch",
+          "let q_pc = -1e6 * v(vcm_s) * vcms#branch",
+          "let q_iv = 1e9",
+          "let q_il = 1e9",
+          "let q_ic = 1e9",
+          "meas tran q_iv avg q_pv from=%.6e to=%.6e" % (t1, t2),
+          "meas tran q_il avg q_pl from=%.6e to=%.6e" % (t1, t2),
+          "meas tran q_ic avg q_pc from=%.6e to=%.6e" % (t1, t2),
+          "if q_iv > 1e8 or q_il > 1e8 or q_ic > 1e8",
+          "  echo \"power: a measure failed; no figure\"",
+          "else",
+          "  let q_tot = q_iv + q_il + q_ic",
+          "  let q_ana = q_iv + q_ic",
+          "  echo \"power_uw = $&q_tot\"",
+          "  echo \"power_analog_uw = $&q_ana\"",
+          "  echo \"power_ctrl_uw = $&q_il\"",
+          "  echo \"power_vcm_uw = $&q_ic\"",
+          "end",
+          ".endc",
+          ".end"]
+    return "\n".join(L) + "\n"
+
+
+def kickback_deck():
+    slots = sequence("kickback")
+    judged = [(k, s) for k, s in enumerate(slots) if s["kind"] == "compute" and s["check"]]
+    about = ["lirmac kickback: the differential kickback of the strobe on SUM - REF,",
+             "the real column with the macro's own control, W = all ones, N = T and",
+             "T + 1 for T = 0, 8, 15 (REF - SUM = -/+ half a step), schematic with",
+             "wire loads. For each cycle: d0 = V(REF) - V(SUM) at the strobe (the CLK",
+             "pin's fall, before CLKC moves), and its excursion from d0 between the",
+             "strobe and the decision (the comparator's XOR in ctrl crossing VDD/2).",
+             "Printed:",
+             "  kickback_mv   worst |excursion| of SUM - REF over the six cycles",
+             "  atten_pct     worst attenuation: the part of the excursion at the",
+             "                decision that follows d0's sign, over |d0| (R6)",
+             "  kick_even_mv  worst part that does not follow d0's sign (a mismatch",
+             "                of SUM's and REF's loads, R4)",
+             "  kick_cm_mv    worst excursion of the common mode (SUM + REF) / 2",
+             "A cycle with no decision gives no figure (the run fails)."]
+    L = _head("lirmac kickback: differential kickback of the strobe on the summing line",
+              about, slots, False)
+    tend = _tfall(len(slots) - 1) + PER / 2
+    L += [".tran 5p %s 0 %s" % (_fmt_t(tend), _fmt_t(TMAX)),
+          ".control",
+          "set num_threads=1",
+          "save v(xdut.xm.sum) v(xdut.xm.ref) v(xdut.xm.xctrl.dec) v(vdd)",
+          "run",
+          "let q_d = v(xdut.xm.ref) - v(xdut.xm.sum)",
+          "let q_c = 0.5 * (v(xdut.xm.ref) + v(xdut.xm.sum))",
+          "let q_bad = 0",
+          "let q_kmax = 0",
+          "let q_cmax = 0",
+          "let q_amax = 0",
+          "let q_emax = 0"]
+    for j, (k, s) in enumerate(judged):
+        tf = _tfall(k)
+        L += ["* cycle %d: N = %d, T = %d" % (k, s["N"], s["THR"]),
+              "let q_td = -1",
+              "let q_vh = v(vdd)[0] / 2",
+              "meas tran q_td when v(xdut.xm.xctrl.dec)=$&q_vh rise=1 from=%.6e" % tf,
+              "if q_td < %.6e or q_td > %.6e" % (tf, tf + 9.5e-9),
+              "  echo \"kickback: no decision in cycle %d\"" % k,
+              "  let q_bad = 1",
+              "  let q_td = %.6e" % (tf + 1e-9),
+              "end",
+              "meas tran q_d0 find q_d at=%.6e" % tf,
+              "meas tran q_c0 find q_c at=%.6e" % tf,
+              "meas tran q_dx max q_d from=%.6e to=$&q_td" % tf,
+              "meas tran q_dn min q_d from=%.6e to=$&q_td" % tf,
+              "meas tran q_cx max q_c from=%.6e to=$&q_td" % tf,
+              "meas tran q_cn min q_c from=%.6e to=$&q_td" % tf,
+              "meas tran q_dd find q_d at=$&q_td",
+              "let q_k = max(abs(q_dx - q_d0), abs(q_dn - q_d0))",
+              "let q_kc = max(abs(q_cx - q_c0), abs(q_cn - q_c0))",
+              "if q_k > q_kmax",
+              "  let q_kmax = q_k",
+              "end",
+              "if q_kc > q_cmax",
+              "  let q_cmax = q_kc",
+              "end",
+              "let q_del%d = q_dd - q_d0" % j,
+              "let q_dz%d = q_d0" % j,
+              "echo \"kick cycle %d N %d T %d d0_v $&q_d0 exc_v $&q_k at_decision_v $&q_del%d\""
+              % (k, s["N"], s["THR"], j)]
+    # pairs (N = T, N = T + 1): odd part follows d0's sign (attenuation),
+    # even part does not
+    for p in range(len(judged) // 2):
+        a, b = 2 * p, 2 * p + 1
+        L += ["let q_odd = (q_del%d - q_del%d) / 2" % (b, a),
+              "let q_evn = (q_del%d + q_del%d) / 2" % (b, a),
+              "let q_h = (q_dz%d - q_dz%d) / 2" % (b, a),
+              "let q_att = -100 * q_odd / q_h",
+              "if abs(q_att) > abs(q_amax)",
+              "  let q_amax = q_att",
+              "end",
+              "if abs(q_evn) > abs(q_emax)",
+              "  let q_emax = q_evn",
+              "end"]
+    L += ["if q_bad > 0",
+          "  echo \"kickback: a cycle had no decision; no figure\"",
+          "else",
+          "  let q_kmv = 1000 * q_kmax",
+          "  let q_emv = 1000 * q_emax",
+          "  let q_cmv = 1000 * q_cmax",
+          "  echo \"kickback_mv = $&q_kmv\"",
+          "  echo \"atten_pct = $&q_amax\"",
+          "  echo \"kick_even_mv = $&q_emv\"",
+          "  echo \"kick_cm_mv = $&q_cmv\"",
+          "end",
+          ".endc",
+          ".end"]
+    return "\n".join(L) + "\n"
+
+
+# ------------------------------------------------------------------ check
+
+def parse_log(text):
+    """The judged cycles that the column deck echoed: a list of dicts.
+
+    Raises CheckError when the schedule line is missing, a cycle line is
+    garbled or carries a failed measure, or cycles are missing."""
+    sched = None
+    rows = []
+    for line in text.splitlines():
+        w = line.split()
+        if not w:
+            continue
+        if w[0] == "sched":
+            if len(w) != 2 or sched is not None:
+                raise CheckError("bad schedule line: %r" % line)
+            sched = int(w[1])
+        elif w[0] == "cyc":
+            if len(w) != 10:
+                raise CheckError("garbled cycle line: %r" % line)
+            try:
+                v = [float(x) for x in w[1:]]
+            except ValueError:
+                raise CheckError("garbled cycle line: %r" % line)
+            if any(not math.isfinite(x) or abs(x) >= 1e8 for x in v):
+                raise CheckError("a measure failed in cycle line: %r" % line)
+            k, n, t = (int(round(x)) for x in v[:3])
+            rows.append({"k": k, "N": n, "T": t, "vref": v[3], "vsum": v[4],
+                         "dout_early": v[5], "dout_late": v[6], "fb": v[7],
+                         "vdd": v[8]})
+    if sched is None:
+        raise CheckError("no schedule line: the deck did not run to its checks")
+    if len(rows) != sched:
+        raise CheckError("%d of %d judged cycles in the log" % (len(rows), sched))
+    if len({r["k"] for r in rows}) != len(rows):
+        raise CheckError("a cycle appears twice")
+    if sched == 0:
+        raise CheckError("no judged cycle")
+    return rows
+
+
+def judge(rows):
+    """errors, margin_mv (worst signed), fallbacks, decisions."""
+    errors = fallbacks = 0
+    worst = None
+    for r in rows:
+        e = expected(r["N"], r["T"])
+        half = r["vdd"] / 2
+        got_early = 1 if r["dout_early"] > half else 0
+        got_late = 1 if r["dout_late"] > half else 0
+        fell_back = r["fb"] > half
+        fallbacks += fell_back
+        if got_early != e or got_late != e or fell_back:
+            errors += 1
+        m = (r["vref"] - r["vsum"]) * (1 if e else -1) * 1e3
+        if worst is None or m < worst:
+            worst = m
+    return {"errors": errors, "margin_mv": worst, "fallbacks": fallbacks,
+            "decisions": len(rows)}
+
+
+def check_file(path):
+    try:
+        with open(path) as f:
+            text = f.read()
+    except OSError as e:
+        raise CheckError("cannot read %s: %s" % (path, e))
+    return judge(parse_log(text))
+
+
+def main(argv):
+    if argv[1:2] == ["decks"]:
+        here = os.path.dirname(os.path.abspath(__file__))
+        for name, fn in (("column.sp", column_deck), ("power.sp", power_deck),
+                         ("kickback.sp", kickback_deck)):
+            with open(os.path.join(here, name), "w") as f:
+                f.write(fn())
+        return 0
+    if len(argv) > 1:
+        path = argv[1]
+    else:
+        d = os.environ.get("SIGNOFF_DIR")
+        if not d:
+            print("column_check: no log given and SIGNOFF_DIR unset", file=sys.stderr)
+            return 2
+        path = os.path.join(d, "run.log")
+    try:
+        res = check_file(path)
+    except CheckError as e:
+        print("column_check: %s" % e, file=sys.stderr)
+        return 1
+    for k in ("errors", "margin_mv", "fallbacks", "decisions"):
+        v = res[k]
+        print("%s = %s" % (k, ("%.3f" % v) if isinstance(v, float) else v))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

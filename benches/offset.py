@@ -1,0 +1,93 @@
+"""Offset of lirmac_comp with its lirmac_trim, on one mismatch sample.
+
+    python3 benches/offset.py trimmed [--planted-mv X]
+        the 5-bit trim search in TEST at 1.2 V and 27 C (the die's own process
+        corner, this sample), then with TEST off and that code the offset by
+        bisection at the run's supply and temperature, and the trim weight
+        there (offset at code + 1 less offset at code; code - 1 at code 31).
+    python3 benches/offset.py raw
+        the signed offset at mid code 16 (10000: the MSB alone), TEST off.
+    python3 benches/offset.py codes
+        the offset at every code, TEST off (the trim's transfer; not a row).
+
+Every run is one ngspice strobe built from $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST with only .temp and vdd changed, so all runs of one
+invocation draw the same devices (the header's seed); the offset at 1.2 V,
+27 C is measured in both phases and printed with their difference.
+--planted-mv adds a bench-only source of X mV in series with the
+comparator's INP, after the TEST short, so the search sees it.
+Exits non-zero on any failed simulation or missing result."""
+import argparse
+import os
+import sys
+import time
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import comp_lib as cl  # noqa: E402
+
+TRIM_VDD, TRIM_TEMP = 1.2, 27.0
+MID_CODE = 16
+
+
+def main(argv):
+    ap = argparse.ArgumentParser()
+    ap.add_argument('mode', choices=['trimmed', 'raw', 'codes'])
+    ap.add_argument('--planted-mv', type=float, default=0.0)
+    a = ap.parse_args(argv)
+    env = cl.signoff_env()
+    vos = a.planted_mv * 1e-3
+    t0 = time.time()
+
+    def comp(tag, vdd=None, temp=None):
+        wd = os.path.join(env['SIGNOFF_DIR'], tag)
+        os.makedirs(wd, exist_ok=True)
+        return cl.Comparator(env['SIGNOFF_HEADER'], env['SIGNOFF_NETLIST'], wd, vdd=vdd, temp=temp, vos=vos)
+
+    if a.mode == 'raw':
+        off = comp('raw', env['vdd'], env['temp']).offset(MID_CODE)
+        print('offset_mv = %.4f' % (off * 1e3))
+        print('code = %d' % MID_CODE)
+    elif a.mode == 'codes':
+        c = comp('codes', env['vdd'], env['temp'])
+        prev = None
+        for code in range(32):
+            off = c.offset(code)
+            print('offset_c%d_mv = %.4f' % (code, off * 1e3))
+            if prev is not None:
+                print('step_c%d_mv = %.4f' % (code, (off - prev) * 1e3))
+            prev = off
+    else:
+        s = comp('search', TRIM_VDD, TRIM_TEMP)
+        code = s.search()
+        off_search = s.offset(code)
+        u = comp('use', env['vdd'], env['temp'])
+        off = u.offset(code)
+        nxt = code + 1 if code < 31 else code - 1
+        # the weight: one more code moves the trip up by about a step
+        if nxt > code:
+            off2 = u.offset(nxt, lo=off - 1e-3, hi=off + 6e-3)
+        else:
+            off2 = u.offset(nxt, lo=off - 6e-3, hi=off + 1e-3)
+        step = (off2 - off) / (nxt - code)
+        r = comp('recheck', TRIM_VDD, TRIM_TEMP)
+        off_again = r.offset(code, lo=off_search - 0.5e-3, hi=off_search + 0.5e-3)
+        print('code = %d' % code)
+        print('saturated = %d' % (1 if code in (0, 31) else 0))
+        print('offset_trim_point_mv = %.4f' % (off_search * 1e3))
+        print('offset_trim_point_again_mv = %.4f' % (off_again * 1e3))
+        print('same_draw_diff_uv = %.2f' % (abs(off_again - off_search) * 1e6))
+        print('offset_signed_mv = %.4f' % (off * 1e3))
+        print('walk_mv = %.4f' % ((off - off_search) * 1e3))
+        print('step_mv = %.4f' % (step * 1e3))
+        print('offset_mv = %.4f' % (abs(off) * 1e3))
+        if abs(off_again - off_search) > 12e-6:
+            raise cl.BenchError('the 1.2 V, 27 C offset differs between phases by %.1f uV' % (abs(off_again - off_search) * 1e6))
+    print('echo: schematic, %d ngspice runs in %.1f s' % (cl.RUNS, time.time() - t0))
+
+
+if __name__ == '__main__':
+    try:
+        main(sys.argv[1:])
+    except cl.BenchError as e:
+        print('offset.py: %s' % e, file=sys.stderr)
+        sys.exit(1)
