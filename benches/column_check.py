@@ -47,6 +47,7 @@ LATE = 19.9e-9       # second sample: before the next strobe
 ROWS_PER_SLOT = 8    # writes: 2.2 ns a row (WD, then WWL for 1.5 ns)
 WSTEP = 2.2e-9
 TMAX = 1e-9          # largest time step: the edges set the step, not tstep
+RAMP = 1e-9          # supplies rise from 0 over this time at the start
 
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
@@ -197,7 +198,8 @@ def _pin_events(slots):
 
 
 def _fmt_t(t):
-    return "%.4gn" % (t * 1e9)
+    # to the picosecond: edges 100 ps apart stay apart past 1 us
+    return "%.3fn" % (t * 1e9)
 
 
 def _pwl_lines(pin, pts):
@@ -254,12 +256,16 @@ def _head(title, about, slots, split):
           ".include $ROOT/spice/lirmac.spice",
           "",
           "* supplies"]
+    # The supplies and VCM rise from 0 over the first ns, so the operating
+    # point is that of a powered-down macro (a powered-up one did not
+    # converge at ss, -40 C); the first CLK rise is at 5 ns.
+    ramp = lambda v: "pwl(0 0 %s %s)" % (_fmt_t(RAMP), v)
     if split:
-        L += ["vsup vdd_s 0 {vdd}", "rsup vdd_s VDD 1",
-              "vsupl vddl_s 0 {vdd}", "rsupl vddl_s VDDL 1"]
+        L += ["vsup vdd_s 0 " + ramp("{vdd}"), "rsup vdd_s VDD 1",
+              "vsupl vddl_s 0 " + ramp("{vdd}"), "rsupl vddl_s VDDL 1"]
     else:
-        L += ["vsup vdd_s 0 {vdd}", "rsup vdd_s VDD 1"]
-    L += ["vcms vcm_s 0 {vcm}", "rcms vcm_s VCM 500", "", "* pins"]
+        L += ["vsup vdd_s 0 " + ramp("{vdd}"), "rsup vdd_s VDD 1"]
+    L += ["vcms vcm_s 0 " + ramp("{vcm}"), "rcms vcm_s VCM 500", "", "* pins"]
     for p, pts in sorted(_pin_events(slots).items()):
         L += _pwl_lines(p, pts)
     L += ["", "* the macro"]
@@ -406,7 +412,7 @@ def kickback_deck():
         tf = _tfall(k)
         L += ["* cycle %d: N = %d, T = %d" % (k, s["N"], s["THR"]),
               "let q_td = -1",
-              "let q_vh = v(vdd)[0] / 2",
+              "let q_vh = vecmax(v(vdd)) / 2",
               "meas tran q_td when v(xdut.xm.xctrl.dec)=$&q_vh rise=1 from=%.6e" % tf,
               "if q_td < %.6e or q_td > %.6e" % (tf, tf + 9.5e-9),
               "  echo \"kickback: no decision in cycle %d\"" % k,
