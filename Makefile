@@ -13,7 +13,7 @@ NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 CONFIGS    := $(wildcard signoff/*.toml)
 CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all schematics netlist column check test signoff pending clean
+.PHONY: all schematics netlist column check test signoff pending review clean
 all: netlist
 
 netlist: $(NETLISTS)
@@ -41,6 +41,16 @@ check: netlist
 
 signoff: netlist
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+
+# The design-review decks (docs/review.md records what they printed). R7's
+# cap-mismatch run is 30 fixed-seed samples at ss.
+review: netlist
+	signoff sim signoff/lirmac.toml review_r2k --corner sf
+	signoff sim signoff/lirmac.toml review_r2 --corner ff
+	signoff sim signoff/lirmac.toml review_r2 --corner fs
+	signoff sim signoff/lirmac.toml review_r3 --corner tt
+	signoff sim signoff/lirmac.toml review_r4 --corner tt
+	signoff sim signoff/lirmac.toml review_r7 --corner ss --samples 30
 
 pending:
 	@echo "== signoff/pending: what is not met or not built yet"; cat signoff/pending

@@ -4,12 +4,15 @@
 Run from the project root: python3 tools/gen_trim.py
 Ports DIP DIN T0 T1 T2 T3 T4 TEST INP INN VDD VSS.
 
-Unit: an sg13_lv_nmos 0.2/0.13 with its gate on Di and source and drain on a
-driven node X. X = 0: channel inverted while Di > Vt, about 0.41 fF; X = VDD:
-no channel, about 0.25 fF of overlap and fringe; the switched part dCu is
-about 0.15 fF (kit C-V at 0.15 um: 0.30 against 0.19 fF). C_Di is about
-30 fF a side (pair drain 5, inverter gates 6, precharge 1, wire 2, trim 31 on
-and 31 off units 15), so dCu / C_Di is about 0.5 %.
+Unit: an sg13_lv_nmos 0.3/0.13 with its gate on Di and source and drain on a
+driven node X. X = 0: channel inverted while Di > Vt, about 0.6 fF; X = VDD:
+no channel, about 0.37 fF of overlap and fringe; the switched part dCu is
+about 0.23 fF (kit C-V at 0.15 um: 0.30 against 0.19 fF, scaled). C_Di is
+about 44 fF a side (pair drain 5, inverter gates 6, precharge 1, wire 2, the
+comparator's kickback neutraliser 8, trim 31 on and 31 off units 22), so
+dCu / C_Di is about 0.5 %. (The unit was 0.2 um until the neutraliser added
+its load to Di: the step fell from 0.87 to 0.57 mV at tt, 1.2 V, 27 C.
+Now 0.81 mV mean, 1.04 mV at code 15 to 16 (DNL +0.29 step), range +-12.6 mV.)
 Bit k: 2^k unit fingers on DIP (on when Tk = 1) and 2^k on DIN (on when
 Tk = 0): every code has 31 units on and 31 off over the two sides, so the
 total Di load is the same at every code, and one code moves 2 dCu from DIN to
@@ -27,7 +30,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from xsch import Schematic  # noqa: E402
 
-W_UNIT, L_UNIT = 0.2, 0.13            # one trim unit (a finger)
+W_UNIT, L_UNIT = 0.3, 0.13            # one trim unit (a finger)
 W_PULL = [0.3, 0.5, 1.0, 2.0, 4.0]    # X pull-down per bit, scaled with the bit
 W_DRV_P = 0.5                         # X pull-up
 W_TEST_N, W_TEST_P = 1.0, 1.0         # TEST short of INP to INN

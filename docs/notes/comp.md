@@ -30,6 +30,42 @@ estimated wire loads), ngspice with the kit's models.
    a 0.3 um tail made the trim weight smaller (step 0.44 mV) and the delay
    longer (1.66 ns at ss -40 C) without reducing its supply dependence.
 
+5. **Kickback on SUM - REF 12.6 / 13.9 mV at ff (row 1.5 mV); open, now
+   5.5 / 5.0 mV.** Probed in the kickback deck (SUM, REF, Di, OUT, tail) and
+   in a stand-alone strobe with both inputs floating on 714 fF, SUM's 16
+   plates modelled as 20 fF in series with 2.7 fF and the 38 kohm keeper.
+   Causes, ff, -40 C, REF - SUM = +-19.5 mV: (a) attenuation 9 to 11 %
+   (odd part about 2 mV) up to the comparator's decision: the Miller pull of
+   the Di split through the pair's Cgd, most of it, and the gate
+   capacitance's rise as the channel forms; (b) a common kick of -15 to -18
+   mV by the decision (about half as the tail falls, half as Di falls through
+   Cgd) that SUM's unselected plates turn differential: their BP nodes float
+   at the strobe (keeper time constant near 1 ns), so SUM's capacitance to a
+   fast kick is about 430 fF at N = 0 against REF's 714 fF, and SUM moved 15
+   mV where REF moved 6 (even part 5.6 to 7 mV); (c) the old window ran to
+   ctrl's XOR, one gate after the outputs split, while the pair enters triode
+   and its Cgd grows (+4.5 mV). A longer, narrower pair (6/1, 4/1.5), a
+   smaller tail, a cascode or a shorter pair (24/0.25) moved these by 30 %
+   at most.
+   Fix: the window ends at the comparator's own decision (|OUTP - OUTN|
+   through VDD/2); neutralisers MXP/MXN (10 x 1/0.13, gate on one input,
+   source and drain on the other side's Di) cancel the Miller part; MIMs
+   from each input to two local clock copies, CKF (1.2 um, fast, with the
+   tail's fall) and CKS (2.9 um, a ramp with the Di fall), return the common
+   charge; the neutraliser's load on Di cut the trim step from 0.87 to 0.57
+   mV, so the trim unit went from 0.2 to 0.3 um (step 0.81 mV). Now
+   atten_pct 2.2 / 3.9 %, kick_even_mv 0.32 / 0.65, kick_cm_mv 5.1 / 4.6,
+   kickback_mv 5.48 / 5.02 at -40 / 125 C. What is left is a spike of 2 to 4
+   mV on SUM 50 to 75 ps after the strobe: the tail starts to fall about
+   25 ps before CKF rises, and SUM's floating plates make the mismatch
+   differential (REF moves 0 to 0.5 mV, SUM 2.5 to 4.4). Gating the tail
+   from CKF made it worse (10.8 / 11.3 mV: the MIM then leads the tail).
+   Not met. Next: an edge for the fast MIM that lands with the tail's fall
+   (half the fast MIM on CLKC and half on CKF, each 1.14 um, or a slower
+   CLKC edge inside the cell); and in the column, plates held firmly through
+   evaluate (or REF's replica floating likewise) so that a common kick stays
+   common.
+
 ## Trim weight walk (the open risk of the offset row)
 
 The trim moves charge balance on Di, so its weight follows the input pair's
@@ -89,3 +125,25 @@ SIGNOFF_TEMP=... python3 benches/offset.py MODE`.
   supply point), `signoff sim signoff/lirmac.toml offset -j 1 --corner tt
   --samples 10 --at vdd=1.0 --at temp=-40`: codes 7 to 18, offset 0.01 to
   2.87 mV (worst: sample 9), step 0.50 to 0.75 mV, same-draw check 3.9 uV.
+
+### After the kickback fix (neutralisers, compensation MIMs, trim unit 0.3 um)
+
+All schematic. Same commands as above unless given.
+- Kickback, `signoff sim signoff/lirmac.toml kickback -j 2 --corner ff --at
+  temp=-40,125` (decision = the comparator's outputs splitting): kickback_mv
+  5.48 (-40 C), 5.02 (125 C); atten_pct 2.20 / 3.91; kick_even_mv 0.32 /
+  0.65; kick_cm_mv 5.05 / 4.58. Row 1.5 mV: not met. (Before: 12.58 at -40 C
+  with the XOR as the decision, the same deck otherwise.)
+- Delay, `signoff sim signoff/lirmac.toml delay -j 2 --corner ss --at vdd=1.0
+  --at temp=-40,125`: 1.430 ns at -40 C, 1.263 ns at 125 C (codes 0, 15, 31
+  within 0.5 ps of each other; trips +-5.17 mV at -40 C, +-9.97 mV at 125 C).
+- Trim at tt, 1.2 V, 27 C, nominal devices, comp_lib bisection at codes 0,
+  14, 15, 16, 17, 31: -12.570, -1.321, -0.528, +0.516, +1.309, +12.558 mV;
+  mean step 0.81 mV, steps 14-15 0.79, 15-16 1.04, 16-17 0.79 (DNL at 15 to
+  16 +0.29 step); range +-12.6 mV. (The whole 32-code sweep not rerun.)
+- Offset row, `signoff sim signoff/lirmac.toml offset -j 2 --corner tt
+  --samples 4 --at vdd=1.0 --at temp=-40`: codes 12 to 19, offset 0.12 to
+  1.37 mV, step 0.44 to 0.47 mV, same-draw check 3.9 uV; 91 s. Ten samples
+  and ss 1.0 V -40 C / ff 1.32 V 125 C not run after the change.
+- Noise, `signoff sim signoff/lirmac.toml noise --corner tt`: 0.168 mV rms
+  (t_int 0.59 ns, an estimate from .noise).

@@ -1,0 +1,72 @@
+# lirmac
+
+lirmac is a hard macro for an edge inference accelerator, on IHP SG13G2 sg13_lv devices: one
+16-row binary compute-in-memory column that turns sixteen stored weights and sixteen input bits
+into a thresholded decision each 20 ns cycle,
+
+    DOUT = 1  when  N = popcount(IN & W) >= T + 1,   T = THR[3:0] in 0..15,
+
+read by a double-tail comparator (Jeon and Kim's topology: NMOS input stage, an inverter pair
+between Di and Di', an NMOS-regenerating output latch) with a 5-bit capacitive offset trim on its
+Di nodes. The trim is found once, in test mode at 1.2 V and 27 C, and must hold from 1.0 to
+1.32 V and from -40 to 125 C with zero decision errors at 50 MS/s.
+
+```
+ IN[15:0] THR[3:0] TEST CLK WE WD                 WWL[15:0]          TRIM[4:0]
+    |        |      |    |   |  |                     |                  |
+ +--v--------v------v----v---v--v------------------+  |        +---------v--------+
+ | lirmac_ctrl (kit standard cells): input latches, |  |        | lirmac_trim:     |
+ | phases PHS, PHB, PHE; RWL = IN & PHE; TE = THR & |  |        | 5-bit MOS-gate   |
+ | PHE; write driver BL/BLB; strobe CLKC; decision  |  |        | units on DIP/DIN;|
+ | or fallback; DOUT capture                        |  |        | TEST: INP = INN, |
+ +--+----------+---------+-------------+------------+  |        | half-step pedestal|
+    | RWL, BL  | TE, TEH | PHS, PHB    | CLKC   ^     |        +---+----------+---+
+ +--v----------v---------v-------------|--------|-----v---+        | DIP/DIN  | INP/INN
+ | lirmac_column: 16 x lirmac_bitcell (8T) + one cap_cmim |    +---v----------v---+
+ | each (top plate SUM, bottom BP[i]); lirmac_thresh      |    | lirmac_comp:     |
+ | (1, 2, 4, 8 Cu + Cu/2 on SUM); lirmac_prech (BP        |    | double tail,     |
+ | precharge and keepers, VCM -> SUM and VCM -> REF,      |    | inverter pair,   |
+ | REF replica)                                  SUM, REF +--->| NMOS latch       |
+ +--------------------------------------------------------+    +--------+---------+
+                                               INP = REF, INN = SUM       | OUTP/OUTN -> ctrl
+```
+
+At threshold the injected charge is zero, so SUM sits at VCM whatever the total capacitance is;
+one count moves SUM by VDD Cu / Ctot, about 29.6 mV at 1.0 V (schematic, inl bench, ss).
+
+## Results
+
+RESULTS_TABLE
+
+Every figure is from a run of `signoff run signoff/lirmac.toml` or `signoff sim` on the
+schematic with estimated wire loads (kit `cparasitic`) and junction areas on every MOS; nothing is
+extracted yet (the comparator and trim are not drawn). Rows that are not met, and every part not
+built yet, are listed in `signoff/pending`, which CI prints. The design-review table is
+`docs/review.md`, the design failures met are in `docs/design-notes.md`, each block's own record
+of runs is in `docs/notes/`.
+
+## Set-up
+
+The project needs the tools of this machine kind (ngspice 45, xschem, the IHP SG13G2 kit under
+`PDK_ROOT`, Python 3 with numpy and pytest) and **`signoff`**, the project's sign-off tool, which
+runs the benches at every corner of the locked limits and judges each figure. Only a run whose last
+line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the
+pending list.
+
+    make column     # the main job: the whole macro on transistors at the typical corner
+    make test       # the tests: own tests, then signoff run on each configuration, then the pending list
+
+`make test` is what CI (`.ci/run`) runs. `make check` runs the project's own tests alone (seconds);
+`make netlist` netlists the xschem leaf cells into `build/xschem/`; `make review` reruns the
+design-review decks.
+
+## Layout of the repository
+
+| folder | what |
+|---|---|
+| `xschem/` | the five leaf cells. `lirmac_bitcell.sch` is hand-written; `lirmac_comp`, `lirmac_trim`, `lirmac_prech` and `lirmac_thresh` are typed out by `tools/gen_*.py` from device lists that carry each size's reason |
+| `spice/` | hand-written levels above: `lirmac_column.spice`, `lirmac_ctrl.spice`, `lirmac.spice` (the macro) |
+| `benches/` | ngspice decks and command benches; `column.sp`, `power.sp` and `kickback.sp` are written by `benches/column_check.py`, which also judges the column run |
+| `signoff/` | `lirmac.toml` (kind models), `lirmac.limits.toml` (the locked copy), `pending` |
+| `tests/` | the project's own tests of its measurement code, with inputs in `tests/cases/` |
+| `docs/` | review table, design notes, block notes |
