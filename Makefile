@@ -23,14 +23,17 @@ schematics:
 	for g in comp trim prech thresh; do $(PYTHON) tools/gen_$$g.py; done
 
 # xschem writes the top cell with its .subckt line commented out; the levels
-# above and the benches need it as a subcircuit, so the two lines are restored.
+# above and the benches need it as a subcircuit, so those lines (with the
+# port list's continuation lines) are restored.
 # xschem's exit code is not trusted: the netlist must exist and hold the subckt.
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	@rm -f $@
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem $< > build/xschem/$*.log 2>&1 || true
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; cat build/xschem/$*.log; exit 1; }
-	@sed -i 's/^\*\*\.subckt /.subckt /; s/^\*\*\.ends/.ends/' $@
+	@awk '/^\*\*\.subckt /{sub(/^\*\*/, ""); h = 1; print; next} \
+	     h && /^\*\+/{sub(/^\*/, ""); print; next} \
+	     {h = 0; sub(/^\*\*\.ends/, ".ends"); print}' $@ > $@.tmp && mv $@.tmp $@
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
 
 column: netlist
@@ -51,6 +54,7 @@ review: netlist
 	signoff sim signoff/lirmac.toml review_r3 --corner tt
 	signoff sim signoff/lirmac.toml review_r4 --corner tt
 	signoff sim signoff/lirmac.toml review_r7 --corner ss --samples 30
+	signoff sim signoff/lirmac.toml review_kickw0 --corner ff
 
 pending:
 	@echo "== signoff/pending: what is not met or not built yet"; cat signoff/pending

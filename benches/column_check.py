@@ -47,7 +47,8 @@ LATE = 19.9e-9       # second sample: before the next strobe
 ROWS_PER_SLOT = 8    # writes: 2.2 ns a row (WD, then WWL for 1.5 ns)
 WSTEP = 2.2e-9
 TMAX = 1e-9          # largest time step: the edges set the step, not tstep
-RAMP = 1e-9          # supplies rise from 0 over this time at the start
+RAMP = 3e-9          # supplies rise from 0 over this time, before the first slot at 5 ns
+                     # (over 1 ns the ss, -40 C run stopped at 0.41 ns: timestep too small)
 
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 

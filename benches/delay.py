@@ -34,23 +34,32 @@ def delays(comp, code):
     return out
 
 
+def worst_delay(parts):
+    """The longest of the delays (seconds); every one must be positive."""
+    worst = None
+    for d in parts:
+        if not d > 0:
+            raise cl.BenchError('delay %g is not positive' % d)
+        worst = d if worst is None else max(worst, d)
+    if worst is None:
+        raise cl.BenchError('no delay measured')
+    return worst
+
+
 def main():
     env = cl.signoff_env()
     t0 = time.time()
     wd = os.path.join(env['SIGNOFF_DIR'], 'delay')
     os.makedirs(wd, exist_ok=True)
     comp = cl.Comparator(env['SIGNOFF_HEADER'], env['SIGNOFF_NETLIST'], wd, vdd=env['vdd'], temp=env['temp'], tstop=6e-9)
-    worst = None
+    parts = []
     for code in CODES:
         trip, dpos, dneg = delays(comp, code)
         print('trip_c%d_mv = %.4f' % (code, trip * 1e3))
         print('delay_c%d_pos_ns = %.4f' % (code, dpos * 1e9))
         print('delay_c%d_neg_ns = %.4f' % (code, dneg * 1e9))
-        for d in (dpos, dneg):
-            if not d > 0:
-                raise cl.BenchError('code %d: delay %g is not positive' % (code, d))
-            worst = d if worst is None else max(worst, d)
-    print('delay_ns = %.4f' % (worst * 1e9))
+        parts += [dpos, dneg]
+    print('delay_ns = %.4f' % (worst_delay(parts) * 1e9))
     print('echo: schematic, %d ngspice runs in %.1f s' % (cl.RUNS, time.time() - t0))
 
 

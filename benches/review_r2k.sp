@@ -16,7 +16,9 @@ vsum SUM 0 {vcm}
 vref REF 0 {vcm}
 vcmv VCM 0 {vcm}
 xprech 0 VDD 0 VDD VCM SUM REF BPK VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
-+ VDD VDD VDD VDD 0 lirmac_prech
++ VDD VDD VDD
++ VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
++ VDD 0 lirmac_prech
 
 .control
 set num_threads=1

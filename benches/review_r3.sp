@@ -56,7 +56,8 @@ xcu13 SUM BP13 cap_cmim w=3.6e-6 l=3.6e-6 m=1
 xcu14 SUM BP14 cap_cmim w=3.6e-6 l=3.6e-6 m=1
 xcu15 SUM BP15 cap_cmim w=3.6e-6 l=3.6e-6 m=1
 xprech PHS PHSB PHB PHBB VCM SUM REF BP0 BP1 BP2 BP3 BP4 BP5 BP6 BP7 BP8 BP9
-+ BP10 BP11 BP12 BP13 BP14 BP15 VDD 0 lirmac_prech
++ BP10 BP11 BP12 BP13 BP14 BP15 RWLA RWLM RWLM RWLM RWLM RWLM RWLM RWLM RWLM RWLM
++ RWLM RWLM RWLM RWLM RWLM RWLZ VDD 0 lirmac_prech
 xthresh TE TE TE TE TEH SUM VDD 0 lirmac_thresh
 * the column's wire loads (shared nets carry the sum of their rows')
 xcwsum SUM  0 cparasitic c=15f

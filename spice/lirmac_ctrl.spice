@@ -1,29 +1,38 @@
 * lirmac_ctrl: control logic of the lirmac macro, built of the kit's standard
-* cells (sg13g2_stdcell, sg13_lv devices). Hand-written.
+* cells (sg13g2_stdcell, sg13_lv devices).
 *
-* One 20 ns cycle (the plan, section 4). RUN (r0) and its delayed copies
-* r1..r4, one delay D apart, make every phase:
+* One 20 ns cycle (the plan, section 4). RUN (r0) and two delayed copies r1,
+* r2, one delay D apart, make every phase:
 *   CLK rises    input latches (IN, THR, TEST) close; RUN is set;
-*                PHS opens at r0, PHB at r1 (D later), PHE at r2 (2 D):
+*                PHS opens at r0, PHB at r1 (D + dB later), PHE at r2 (2 D):
 *                RWL[i] = IN[i] & PHE, TE[k] = THR[k] & PHE, TEH = PHE.
-*   CLK falls    CLKC = !CLK & r4 rises: the strobe. Nothing else moves.
-*   decision     OUTP != OUTN (or the fallback, ~4 ns after the strobe at ss,
+*   CLK falls    CLKC = !CLK & !PHS rises: the strobe. Nothing else moves.
+*   decision     OUTP != OUTN (or the fallback, CLK fall + 3.8 ns at ss,
 *                125 C): DOUT is taken by an SR latch straight from the
 *                comparator's outputs; DONE clears RUN: PHE falls at once
-*                (r0), PHB closes at r2 (2 D later), PHS at r3 (3 D), CLKC
-*                falls at r4 (4 D; reset kickback lands on held lines) and
-*                the input latches open again with it.
-* D is one sg13g2_dlygate4sd3_1: 0.26 ns at ff, 1.32 V, -40 C (the shortest)
-* and 0.54 .. 0.69 ns at ss, 1.0 V; every step is D or 2 D less the skew of
-* the gates after the taps (< 0.1 ns), so >= 0.2 ns everywhere. Opening
-* takes 2 D (<= 1.5 ns at ss), leaving > 7 ns for the line to settle.
-* DONE is released only when the comparator is back in reset (CLKC low,
-* OUTP = OUTN = VDD) and the fallback's AND has fallen with CLKC, about
-* 4 D + 0.5 ns after the decision: long before the next CLK rise.
+*                (r0), PHB closes at r1 (D + dB later), PHS at r2 (2 D), CLKC
+*                falls one gate after PHS (reset kickback lands on held
+*                lines) and the input latches open with it.
+* D is one sg13g2_dlygate4sd3_1 (0.36 ns at tt); dB is two buf_1 on PHB's
+* path only (about 0.1 ns at tt), which moves PHB's edges away from the
+* slower PHE path: at tt the four steps are PHS->PHB 0.43, PHB->PHE 0.46,
+* PHE->PHB 0.34, PHB->PHS 0.35 ns; at ff, 1.32 V, -40 C (the fastest)
+* 0.29, 0.31, 0.23, 0.24 ns (stand-alone bench with the column's loads).
+* DONE (dec or fb) is released only when the comparator is back in reset
+* (CLKC low, OUTP = OUTN = VDD) and the fallback's AND has fallen with CLKC:
+* long before the next CLK rise.
 * In TEST, PHE is held off: the plates stay still and the shorted inputs
 * stay at VCM; PHS, PHB and CLKC run as usual. TST = latched TEST.
 * Write driver: BL = WD, BLB = !WD while WE = 1, both high otherwise.
 * Polarities: PHS = 1 and PHB = 1 precharge; PHSB, PHBB their complements.
+*
+* Power: every net that toggles each cycle is a cost (50 MHz, 1.2 V: 1 fF
+* switched each cycle is 72 nW). So: one delay chain of two cells for the
+* phases (a dlygate4sd3_1 takes 36 fC a cycle), a fallback chain cut by
+* the decision after every second cell, latches of one AOI gate and an
+* inverter clocked by two small nets (in place of a kit latch with its own
+* two clock inverters), RWL gates fed by the latch's inverted node so that a
+* row with IN = 0 does not switch, and no buffer larger than its load.
 *
 * Ports (the plan, section 2):
 *   CLK IN0..IN15 THR0..THR3 TEST WE WD OUTP OUTN RWL0..RWL15 TE0..TE3 TEH
@@ -36,61 +45,67 @@
 + RWL14 RWL15 TE0 TE1 TE2 TE3 TEH PHS PHSB PHB PHBB CLKC TST BL BLB DOUT
 + VDD VSS
 
-*---- RUN: set at CLK rise, cleared (and held clear) while DONE is high.
-* D is tied high; the reset is asynchronous, so RUN falls one cell after the
-* decision whatever CLK does.
-XTHI  one VDD VSS sg13g2_tiehi
-XRUN  r0 r0n CLK one rstb VDD VSS sg13g2_dfrbp_1
+*---- RUN: NOR SR latch, set while CLK is high, cleared (reset wins) while
+* DONE = dec | fb is high. CLK high and DONE high cannot meet: DONE rises
+* after the strobe (CLK low) and falls with CLKC, ~2 D after the decision.
+XRUNN runn CLK r0 VDD VSS sg13g2_nor2_1
+XRUN  r0 runn dec fb VDD VSS sg13g2_nor3_1
 
-*---- phase chain r0 -> r1 -> r2 -> r3 -> r4, one D (dlygate4sd3_1) each,
-* both edges. sd3 is the kit's cheapest delay per ns (about 5 fJ/ns).
+*---- phase chain r0 -> r1 -> r2, one D each, both edges.
 XD1   r1 r0 VDD VSS sg13g2_dlygate4sd3_1
 XD2   r2 r1 VDD VSS sg13g2_dlygate4sd3_1
-XD3   r3 r2 VDD VSS sg13g2_dlygate4sd3_1
-XD4   r4 r3 VDD VSS sg13g2_dlygate4sd3_1
 
-*---- PHS: open (0) from r0 rise to r3 fall. The switch pair VCM->SUM and
-* VCM->REF is one gate load each side (PHS on the NMOS, PHSB on the PMOS);
-* buf_2 and inv_2 from one NOR keep the two edges within one stage.
-XPHSN phs_i r0 r3 VDD VSS sg13g2_nor2_1
+*---- PHS: open (0) from r0 rise to r2 fall. The switch pair VCM->SUM and
+* VCM->REF is 8 um of NMOS gate on PHS and 16 um of PMOS gate on PHSB
+* (about 13 and 27 fF); buf_2 and inv_2 from one NOR keep the two edges
+* within one stage of each other.
+XPHSN phs_i r0 r2 VDD VSS sg13g2_nor2_1
 XPHS  PHS phs_i VDD VSS sg13g2_buf_2
 XPHSB PHSB phs_i VDD VSS sg13g2_inv_2
 
-*---- PHB: open (0) from r1 rise to r2 fall: D after PHS opens, 2 D after
-* PHE falls. PHBB drives the 16 plate-precharge PMOS gates of prech: inv_4.
-XPHBN phb_i r1 r2 VDD VSS sg13g2_nor2_1
-XPHB  PHB phb_i VDD VSS sg13g2_buf_2
-XPHBB PHBB phb_i VDD VSS sg13g2_inv_4
+*---- PHB: open (PHBB = 1, precharge PMOS off) while r1 = 1. Two buf_1 (dB)
+* and a buf_2 for PHBB: 16 plate-precharge PMOS gates of 0.5 um and their
+* wire, about 20 fF. PHB (no load in prech) is one inv_1 after PHBB.
+XPB1  pb1 r1 VDD VSS sg13g2_buf_1
+XPB2  pb2 pb1 VDD VSS sg13g2_buf_1
+XPHBB PHBB pb2 VDD VSS sg13g2_buf_2
+XPHB  PHB PHBB VDD VSS sg13g2_inv_1
 
-*---- PHE = r0 & r2 & !TST: rises 2 D after RUN, falls one AND after DONE.
-* buf_4 drives the 21 AND gates below and the estimated wire over the rows.
-XTSTB tstb tst_l VDD VSS sg13g2_inv_1
-XPHEA phe_i r0 r2 tstb VDD VSS sg13g2_and3_1
-XPHE  phe phe_i VDD VSS sg13g2_buf_4
-* wire load: PHE runs the height of the 16 rows (about 60 um of Metal2 at
+*---- PHE = r0 & r2 & !TST, carried as phen = !PHE: rises 2 D after RUN,
+* falls two gates after DONE. buf_2 drives the 21 RWL/TE gates and TEH's
+* (one nor2 input each, about 2.5 fF) and the wire over the rows.
+XTSTB tstb tsq VDD VSS sg13g2_inv_1
+XPHEA pn0 r0 r2 tstb VDD VSS sg13g2_nand3_1
+XPHE  phen pn0 VDD VSS sg13g2_buf_2
+* wire load: phen runs the height of the 16 rows (about 60 um of Metal2 at
 * ~0.13 fF/um) plus local hook-ups: 10 fF
-XCW1  phe VSS cparasitic c=10f
+XCW1  phen VSS cparasitic c=10f
+XLO   lo VDD VSS sg13g2_tielo
 
-*---- CLKC = !CLK & r4: rises at CLK fall (r4 is high by then), falls 4 D
-* after DONE. buf_4 drives the comparator's clocked devices.
-XR4B  r4b r4 VDD VSS sg13g2_inv_1
-XCKN  clkc_i CLK r4b VDD VSS sg13g2_nor2_1
-XCKB  CLKC clkc_i VDD VSS sg13g2_buf_4
+*---- CLKC = !CLK & !PHS: rises at CLK fall (PHS is open by then), falls one
+* gate after PHS closes. buf_2: the comparator's clocked devices (2.5 um of
+* gate) and ~30 um of wire, about 8 fF, at a ~0.1 ns edge like the
+* comparator's own bench.
+XCK   clkc_i CLK PHS VDD VSS sg13g2_nor2_1
+XCKB  CLKC clkc_i VDD VSS sg13g2_buf_2
 
-*---- fallback: fb = fin & fin delayed by six D, fin = CLKC & !dec. fb rises
-* ~4 ns after the strobe at ss, 125 C, 1.0 V (6 x 0.67 ns, measured on the
-* cell) and 1.6 ns at ff, -40 C, still longer than a decision there, and only
-* when no decision came: a decision drops fin, so the pulse that is already
-* in the chain finds fin low at the end. After a fallback fin stays high, so
-* fb holds RUN clear until CLKC falls (4 D); fb falls with it.
-XFIN  fin dec clkc_i VDD VSS sg13g2_nor2b_1
+*---- fallback: fb = fin & f5, fin = CLKC & !dec, f5 = fin through four
+* dlygate4sd3_1 and one dlygate4sd2_1, the pulse ANDed with fin after every
+* second cell. fb rises at CLK fall + 3.8 ns at ss, 1.0 V, 125 C (1.4 ns at
+* ff, 1.32 V, -40 C), later than the slowest decision there, and only when
+* no decision came: a decision drops fin, and the pulse already in the
+* chain dies at the next AND (two cells at most run; the whole chain ran
+* every cycle in the first cut). After a fallback fin stays high, so fb
+* holds RUN clear until CLKC falls; fb falls with it.
+XFIN  fin dec CLKC VDD VSS sg13g2_nor2b_1
 XF1   f1 fin VDD VSS sg13g2_dlygate4sd3_1
 XF2   f2 f1 VDD VSS sg13g2_dlygate4sd3_1
-XF3   f3 f2 VDD VSS sg13g2_dlygate4sd3_1
+XFC2  g2 f2 fin VDD VSS sg13g2_and2_1
+XF3   f3 g2 VDD VSS sg13g2_dlygate4sd3_1
 XF4   f4 f3 VDD VSS sg13g2_dlygate4sd3_1
-XF5   f5 f4 VDD VSS sg13g2_dlygate4sd3_1
-XF6   f6 f5 VDD VSS sg13g2_dlygate4sd3_1
-XFB   fb fin f6 VDD VSS sg13g2_and2_1
+XFC4  g4 f4 fin VDD VSS sg13g2_and2_1
+XF5   f5 g4 VDD VSS sg13g2_dlygate4sd2_1
+XFB   fb f5 fin VDD VSS sg13g2_and2_1
 
 *---- decision: one inv_1 on each comparator output (the only load the
 * comparator sees, ~3 fF each, matched), XOR = one output fell and the other
@@ -98,81 +113,115 @@ XFB   fb fin f6 VDD VSS sg13g2_and2_1
 XOPB  opb OUTP VDD VSS sg13g2_inv_1
 XONB  onb OUTN VDD VSS sg13g2_inv_1
 XDEC  dec opb onb VDD VSS sg13g2_xor2_1
-* DONE = dec | fb; rstb = !DONE clears RUN
-XRST  rstb dec fb VDD VSS sg13g2_nor2_1
 
 *---- DOUT: NOR SR latch set when OUTN fell (V(INP=REF) > V(INN=SUM), so
 * N >= T + 1), reset when OUTP fell; it holds through reset and fallback
-* until the next decision. A common dip of both resolves to the output that
-* stays low.
+* until the next decision. buf_1 drives the pin (10 fF in the benches).
 XSRQ  q opb qb VDD VSS sg13g2_nor2_1
 XSRQB qb onb q VDD VSS sg13g2_nor2_1
-XDOUT DOUT q VDD VSS sg13g2_buf_2
+XDOUT DOUT q VDD VSS sg13g2_buf_1
 
-*---- input latches: transparent (G = 1) while CLK is low and the cycle is
-* over (r4 low); closed from CLK rise (one NOR) until 4 D after DONE, so IN
-* and THR may change 0.5 ns after CLK rise or at CLK fall (R1).
-* Three nor2_2, seven latch gates each (about 2 fF a gate).
-XGA   ga CLK r4 VDD VSS sg13g2_nor2_2
-XGB   gb CLK r4 VDD VSS sg13g2_nor2_2
-XGC   gc CLK r4 VDD VSS sg13g2_nor2_2
-* wire load: each gate branch spans about a third of the row pitch stack,
-* ~25 um of Metal2: 4 fF each
-XCW2  ga VSS cparasitic c=4f
-XCW3  gb VSS cparasitic c=4f
-XCW4  gc VSS cparasitic c=4f
+*---- input latch clocks. o = !CLK & !PHSB: 1 (latches open) while CLK is
+* low and PHS is closed, so the latches close at CLK rise and hold until
+* the cycle's PHS has closed (R1: IN and THR may change 0.5 ns after CLK
+* rise and at CLK fall). Each latch is qn = !((D & G) | (q & H)), q = !qn:
+* transparent on G, holding on H. G and H come from a cross-coupled NAND
+* pair per group (G = !(!o & H), H = !(o & G)), so G can fall only after H
+* has risen and H can fall only after G has risen: the two overlap high at
+* each change and a stored 1 is never left with both low. Three groups of
+* seven latches (nand2_2 each, ~20 fF a net): G falls at CLK rise + 0.25 ns
+* at tt and + 0.44 .. 0.47 ns at ss, 1.0 V, before IN may move.
+XO    o CLK PHSB VDD VSS sg13g2_nor2_2
+XON   on o VDD VSS sg13g2_inv_2
+XLG0  lg0 on lh0 VDD VSS sg13g2_nand2_2
+XLH0  lh0 o lg0 VDD VSS sg13g2_nand2_2
+XLG1  lg1 on lh1 VDD VSS sg13g2_nand2_2
+XLH1  lh1 o lg1 VDD VSS sg13g2_nand2_2
+XLG2  lg2 on lh2 VDD VSS sg13g2_nand2_2
+XLH2  lh2 o lg2 VDD VSS sg13g2_nand2_2
+* wire load: each G and H branch runs along its seven latches, ~20 um of
+* Metal2 at ~0.15 fF/um: 3 fF each
+XCWG0 lg0 VSS cparasitic c=3f
+XCWH0 lh0 VSS cparasitic c=3f
+XCWG1 lg1 VSS cparasitic c=3f
+XCWH1 lh1 VSS cparasitic c=3f
+XCWG2 lg2 VSS cparasitic c=3f
+XCWH2 lh2 VSS cparasitic c=3f
 
-XLI0  in_l0 IN0 ga VDD VSS sg13g2_dlhq_1
-XLI1  in_l1 IN1 ga VDD VSS sg13g2_dlhq_1
-XLI2  in_l2 IN2 ga VDD VSS sg13g2_dlhq_1
-XLI3  in_l3 IN3 ga VDD VSS sg13g2_dlhq_1
-XLI4  in_l4 IN4 ga VDD VSS sg13g2_dlhq_1
-XLI5  in_l5 IN5 ga VDD VSS sg13g2_dlhq_1
-XLI6  in_l6 IN6 ga VDD VSS sg13g2_dlhq_1
-XLI7  in_l7 IN7 gb VDD VSS sg13g2_dlhq_1
-XLI8  in_l8 IN8 gb VDD VSS sg13g2_dlhq_1
-XLI9  in_l9 IN9 gb VDD VSS sg13g2_dlhq_1
-XLI10 in_l10 IN10 gb VDD VSS sg13g2_dlhq_1
-XLI11 in_l11 IN11 gb VDD VSS sg13g2_dlhq_1
-XLI12 in_l12 IN12 gb VDD VSS sg13g2_dlhq_1
-XLI13 in_l13 IN13 gb VDD VSS sg13g2_dlhq_1
-XLI14 in_l14 IN14 gc VDD VSS sg13g2_dlhq_1
-XLI15 in_l15 IN15 gc VDD VSS sg13g2_dlhq_1
-XLT0  thr_l0 THR0 gc VDD VSS sg13g2_dlhq_1
-XLT1  thr_l1 THR1 gc VDD VSS sg13g2_dlhq_1
-XLT2  thr_l2 THR2 gc VDD VSS sg13g2_dlhq_1
-XLT3  thr_l3 THR3 gc VDD VSS sg13g2_dlhq_1
-XLTS  tst_l TEST gc VDD VSS sg13g2_dlhq_1
-XTST  TST tst_l VDD VSS sg13g2_buf_1
-
-*---- input gating: one and2_1 a row drives its RWL (one read-stack gate and
-* the row's wire); TE the threshold drivers; TEH through the same cell with
-* one input tied high, so the half unit moves with the other plates.
-XRW0  RWL0 in_l0 phe VDD VSS sg13g2_and2_1
-XRW1  RWL1 in_l1 phe VDD VSS sg13g2_and2_1
-XRW2  RWL2 in_l2 phe VDD VSS sg13g2_and2_1
-XRW3  RWL3 in_l3 phe VDD VSS sg13g2_and2_1
-XRW4  RWL4 in_l4 phe VDD VSS sg13g2_and2_1
-XRW5  RWL5 in_l5 phe VDD VSS sg13g2_and2_1
-XRW6  RWL6 in_l6 phe VDD VSS sg13g2_and2_1
-XRW7  RWL7 in_l7 phe VDD VSS sg13g2_and2_1
-XRW8  RWL8 in_l8 phe VDD VSS sg13g2_and2_1
-XRW9  RWL9 in_l9 phe VDD VSS sg13g2_and2_1
-XRW10 RWL10 in_l10 phe VDD VSS sg13g2_and2_1
-XRW11 RWL11 in_l11 phe VDD VSS sg13g2_and2_1
-XRW12 RWL12 in_l12 phe VDD VSS sg13g2_and2_1
-XRW13 RWL13 in_l13 phe VDD VSS sg13g2_and2_1
-XRW14 RWL14 in_l14 phe VDD VSS sg13g2_and2_1
-XRW15 RWL15 in_l15 phe VDD VSS sg13g2_and2_1
-XTE0  TE0 thr_l0 phe VDD VSS sg13g2_and2_1
-XTE1  TE1 thr_l1 phe VDD VSS sg13g2_and2_1
-XTE2  TE2 thr_l2 phe VDD VSS sg13g2_and2_1
-XTE3  TE3 thr_l3 phe VDD VSS sg13g2_and2_1
-XTEH  TEH one phe VDD VSS sg13g2_and2_1
+*---- latches (a22oi_1 + inv_1) and input gating: RWL[i] = q & PHE =
+* !(qn | phen), one nor2_1 a row (one read-stack gate and the row's wire,
+* ~3.5 fF); TE[k] the same into the threshold drivers; a row whose latch
+* holds 0 keeps qn high and its nor2 does not switch. TEH through the same
+* cell with one input tied low, so the half unit moves with the other plates.
+XLi0   i0n IN0 lg0 i0q lh0 VDD VSS sg13g2_a22oi_1
+XQi0   i0q i0n VDD VSS sg13g2_inv_1
+XRi0   RWL0 i0n phen VDD VSS sg13g2_nor2_1
+XLi1   i1n IN1 lg0 i1q lh0 VDD VSS sg13g2_a22oi_1
+XQi1   i1q i1n VDD VSS sg13g2_inv_1
+XRi1   RWL1 i1n phen VDD VSS sg13g2_nor2_1
+XLi2   i2n IN2 lg0 i2q lh0 VDD VSS sg13g2_a22oi_1
+XQi2   i2q i2n VDD VSS sg13g2_inv_1
+XRi2   RWL2 i2n phen VDD VSS sg13g2_nor2_1
+XLi3   i3n IN3 lg0 i3q lh0 VDD VSS sg13g2_a22oi_1
+XQi3   i3q i3n VDD VSS sg13g2_inv_1
+XRi3   RWL3 i3n phen VDD VSS sg13g2_nor2_1
+XLi4   i4n IN4 lg0 i4q lh0 VDD VSS sg13g2_a22oi_1
+XQi4   i4q i4n VDD VSS sg13g2_inv_1
+XRi4   RWL4 i4n phen VDD VSS sg13g2_nor2_1
+XLi5   i5n IN5 lg0 i5q lh0 VDD VSS sg13g2_a22oi_1
+XQi5   i5q i5n VDD VSS sg13g2_inv_1
+XRi5   RWL5 i5n phen VDD VSS sg13g2_nor2_1
+XLi6   i6n IN6 lg0 i6q lh0 VDD VSS sg13g2_a22oi_1
+XQi6   i6q i6n VDD VSS sg13g2_inv_1
+XRi6   RWL6 i6n phen VDD VSS sg13g2_nor2_1
+XLi7   i7n IN7 lg1 i7q lh1 VDD VSS sg13g2_a22oi_1
+XQi7   i7q i7n VDD VSS sg13g2_inv_1
+XRi7   RWL7 i7n phen VDD VSS sg13g2_nor2_1
+XLi8   i8n IN8 lg1 i8q lh1 VDD VSS sg13g2_a22oi_1
+XQi8   i8q i8n VDD VSS sg13g2_inv_1
+XRi8   RWL8 i8n phen VDD VSS sg13g2_nor2_1
+XLi9   i9n IN9 lg1 i9q lh1 VDD VSS sg13g2_a22oi_1
+XQi9   i9q i9n VDD VSS sg13g2_inv_1
+XRi9   RWL9 i9n phen VDD VSS sg13g2_nor2_1
+XLi10  i10n IN10 lg1 i10q lh1 VDD VSS sg13g2_a22oi_1
+XQi10  i10q i10n VDD VSS sg13g2_inv_1
+XRi10  RWL10 i10n phen VDD VSS sg13g2_nor2_1
+XLi11  i11n IN11 lg1 i11q lh1 VDD VSS sg13g2_a22oi_1
+XQi11  i11q i11n VDD VSS sg13g2_inv_1
+XRi11  RWL11 i11n phen VDD VSS sg13g2_nor2_1
+XLi12  i12n IN12 lg1 i12q lh1 VDD VSS sg13g2_a22oi_1
+XQi12  i12q i12n VDD VSS sg13g2_inv_1
+XRi12  RWL12 i12n phen VDD VSS sg13g2_nor2_1
+XLi13  i13n IN13 lg1 i13q lh1 VDD VSS sg13g2_a22oi_1
+XQi13  i13q i13n VDD VSS sg13g2_inv_1
+XRi13  RWL13 i13n phen VDD VSS sg13g2_nor2_1
+XLi14  i14n IN14 lg2 i14q lh2 VDD VSS sg13g2_a22oi_1
+XQi14  i14q i14n VDD VSS sg13g2_inv_1
+XRi14  RWL14 i14n phen VDD VSS sg13g2_nor2_1
+XLi15  i15n IN15 lg2 i15q lh2 VDD VSS sg13g2_a22oi_1
+XQi15  i15q i15n VDD VSS sg13g2_inv_1
+XRi15  RWL15 i15n phen VDD VSS sg13g2_nor2_1
+XLt0   t0n THR0 lg2 t0q lh2 VDD VSS sg13g2_a22oi_1
+XQt0   t0q t0n VDD VSS sg13g2_inv_1
+XRt0   TE0 t0n phen VDD VSS sg13g2_nor2_1
+XLt1   t1n THR1 lg2 t1q lh2 VDD VSS sg13g2_a22oi_1
+XQt1   t1q t1n VDD VSS sg13g2_inv_1
+XRt1   TE1 t1n phen VDD VSS sg13g2_nor2_1
+XLt2   t2n THR2 lg2 t2q lh2 VDD VSS sg13g2_a22oi_1
+XQt2   t2q t2n VDD VSS sg13g2_inv_1
+XRt2   TE2 t2n phen VDD VSS sg13g2_nor2_1
+XLt3   t3n THR3 lg2 t3q lh2 VDD VSS sg13g2_a22oi_1
+XQt3   t3q t3n VDD VSS sg13g2_inv_1
+XRt3   TE3 t3n phen VDD VSS sg13g2_nor2_1
+XLts   tsn TEST lg2 tsq lh2 VDD VSS sg13g2_a22oi_1
+XQts   tsq tsn VDD VSS sg13g2_inv_1
+XTEH  TEH lo phen VDD VSS sg13g2_nor2_1
+* TST: the trim's TEST switch and ~40 um of wire
+XTST  TST tsq VDD VSS sg13g2_buf_1
 
 *---- write driver: BL = !(WE & !WD), BLB = !(WE & WD). inv_4 (2.96 um NMOS)
 * pulls a bit line low well past a cell's pull-up at ss, 1.0 V; with WE = 0
-* both lines are held at VDD.
+* both lines are held at VDD (no switching during compute cycles).
 XWDB  wdb WD VDD VSS sg13g2_inv_1
 XWL   bl_n WE wdb VDD VSS sg13g2_and2_1
 XWR   blb_n WE WD VDD VSS sg13g2_and2_1

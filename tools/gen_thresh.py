@@ -16,15 +16,21 @@ CU_UM = 3.6     # unit: 3.6 x 3.6 um = 1.5 fF/um2 * 12.96 + 40 aF/um * 14.4 = 20
 HALF_UM = 2.53  # half unit by total capacitance: 1.5 * 6.40 + 0.04 * 10.12 = 10.0 fF (R7)
 
 # (enable, bottom-plate net, units, first inverter N/P width, last inverter N/P width)
-# The last inverter is 0.25 um of NMOS and 0.5 um of PMOS per unit, so every
+# The last inverter is 0.3 um of NMOS and 0.5 um of PMOS per unit, so every
 # group has the same time constant: the 8-unit PMOS (4 um, about 1 kohm at
 # ss, -40 C, 1.0 V) settles 8 Cu (176 fF at wcs) with tau near 0.2 ns, well
 # inside the 4 ns window; the half unit gets the minimum width.
+# The per-unit widths also copy the column's own plate drives, so that SUM's
+# plates sit behind the same impedance per unit whatever N and T are, and
+# REF's replica copies them (prech): a plate on VDD behind 0.5 um of PMOS (the
+# hold PMOS of an unselected row), a plate on VSS behind 0.3 um of NMOS (the
+# bit cell's read stack, two 0.6 um in series). A fast common kick from the
+# comparator's strobe then moves SUM and REF alike (kickback row, R4).
 GROUPS = [
-    ("TE0", "BT0", 1, (0.15, 0.3), (0.25, 0.5)),
-    ("TE1", "BT1", 2, (0.15, 0.3), (0.5, 1.0)),
-    ("TE2", "BT2", 4, (0.3, 0.6), (1.0, 2.0)),
-    ("TE3", "BT3", 8, (0.5, 1.0), (2.0, 4.0)),
+    ("TE0", "BT0", 1, (0.15, 0.3), (0.3, 0.5)),
+    ("TE1", "BT1", 2, (0.15, 0.3), (0.6, 1.0)),
+    ("TE2", "BT2", 4, (0.3, 0.6), (1.2, 2.0)),
+    ("TE3", "BT3", 8, (0.5, 1.0), (2.4, 4.0)),
     ("TEH", "BTH", 0.5, (0.15, 0.3), (0.15, 0.3)),
 ]
 

@@ -19,14 +19,14 @@ Di nodes. The trim is found once, in test mode at 1.2 V and 27 C, and must hold 
  | phases PHS, PHB, PHE; RWL = IN & PHE; TE = THR & |  |        | 5-bit MOS-gate   |
  | PHE; write driver BL/BLB; strobe CLKC; decision  |  |        | units on DIP/DIN;|
  | or fallback; DOUT capture                        |  |        | TEST: INP = INN, |
- +--+----------+---------+-------------+------------+  |        | half-step pedestal|
+ +--+----------+---------+-------------+------------+  |        | pedestal in TEST |
     | RWL, BL  | TE, TEH | PHS, PHB    | CLKC   ^     |        +---+----------+---+
  +--v----------v---------v-------------|--------|-----v---+        | DIP/DIN  | INP/INN
  | lirmac_column: 16 x lirmac_bitcell (8T) + one cap_cmim |    +---v----------v---+
  | each (top plate SUM, bottom BP[i]); lirmac_thresh      |    | lirmac_comp:     |
  | (1, 2, 4, 8 Cu + Cu/2 on SUM); lirmac_prech (BP        |    | double tail,     |
- | precharge and keepers, VCM -> SUM and VCM -> REF,      |    | inverter pair,   |
- | REF replica)                                  SUM, REF +--->| NMOS latch       |
+ | precharge, holds and keepers, VCM -> SUM and -> REF,   |    | inverter pair,   |
+ | REF replica with SUM's plate drives)          SUM, REF +--->| NMOS latch       |
  +--------------------------------------------------------+    +--------+---------+
                                                INP = REF, INN = SUM       | OUTP/OUTN -> ctrl
 ```
@@ -36,7 +36,23 @@ one count moves SUM by VDD Cu / Ctot, about 29.6 mV at 1.0 V (schematic, inl ben
 
 ## Results
 
-RESULTS_TABLE
+Figures of the whole `signoff run signoff/lirmac.toml` (all corners, `-j 5`), schematic view,
+unless the line names another run.
+
+| row (the specification) | limit | figure | where | status |
+|---|---|---|---|---|
+| function_tt: 64 decisions at 50 MS/s, tt | 0 errors | 0 errors, worst margin 17.1 mV | column bench, tt 1.2 V 27 C | met |
+| function: the same at every corner | 0 errors | 0 errors at tt, ff, sf, fs (margins 17.1, 18.6, 14.3, 18.8 mV); ss: COLUMN_SS | column bench | COLUMN_SS_STATUS |
+| offset_trimmed: after the 1.2 V, 27 C trim, 10 seeds | <= 5 mV | 2.88 mV worst of 120 (ss, 1.0 V, -40 C, seed 9) | offset bench, tt/ss/ff x 1.0/1.32 V x -40/125 C | met (schematic; extraction pending) |
+| delay: 1 mV into 10 fF, ss, 1.0 V | <= 2 ns | 1.430 ns at -40 C, 1.263 ns at 125 C | delay bench, codes 0, 15, 31, both signs | met (schematic; extraction pending) |
+| kickback: differential, on SUM - REF, ff | <= 1.5 mV | 2.03 mV at -40 C, 1.86 mV at 125 C | kickback bench | not met (pending) |
+| inl: counts 0 to 16 | <= 0.15 LSB | 0.0011 LSB worst (sf); gain 28.7 (sf) to 37.9 mV (fs) | inl bench, every corner | met |
+| power: column, comparator, control, VCM, tt, 1.2 V, 50 MS/s | <= 100 uW | POWER_FIG | power bench | POWER_STATUS |
+| model_delay | within 20 % | no model yet | | not built (pending) |
+| trim_residual: ten seeds at 1.2 V | <= 1 step | no sequencer yet | | not built (pending) |
+| noise (stretch): estimate from .noise | <= 1 mV rms | 0.228 mV rms worst (ff) | noise bench, every corner | met |
+| offset_sigma (stretch): before trim, 30 seeds | < 6 mV | 2.73 mV | offset_raw bench, tt | met |
+| sequencer_bench, sequencer_reset, flow_* | 0 failures, 0 unknown, no violation, slack >= 0 | no sequencer yet | | not built (pending) |
 
 Every figure is from a run of `signoff run signoff/lirmac.toml` or `signoff sim` on the
 schematic with estimated wire loads (kit `cparasitic`) and junction areas on every MOS; nothing is

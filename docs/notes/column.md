@@ -10,13 +10,18 @@ fs 1.32 V 125 C; VCM 0.7 V), single-threaded, fixed seeds.
 
 - Bit cell: 6T store (pull-ups 0.15/0.13, pull-downs and access 0.3/0.13) and a
   read stack BP -[RWL]- X -[Q]- VSS of two 0.6/0.13 NMOS; Q only gates the stack.
-- Prech, per plate: precharge PMOS 0.5/0.13 (gate PHBB); half-latch keeper
+- Prech, per plate: precharge PMOS 0.5/0.13 (gate PHBB); hold PMOS 0.5/0.13
+  (gate RWL[i], on while the row is not selected); half-latch keeper
   PMOS 0.15/0.5 gated by a 0.15/0.15 inverter of BP. VCM switches: transmission
-  gates N 4/0.13, P 8/0.13 for SUM and for REF. REF replica: 16 Cu on VDD,
-  15 Cu + half unit on VSS, 15 fF dummy of SUM's wire.
+  gates N 4/0.13, P 8/0.13 for SUM and for REF. REF replica: 16 Cu on VDD
+  (each behind a 0.5/0.13 PMOS), 15 Cu (each behind two 0.6/0.13 NMOS in
+  series) + half unit (behind 0.15/0.13 NMOS) on VSS, 15 fF dummy of SUM's wire.
 - Thresh: 1, 2, 4, 8 Cu and a 2.53 um half unit (10.0 fF by total
-  capacitance), each group's plates driven by two inverters, the last 0.25 um
-  N / 0.5 um P per unit.
+  capacitance), each group's plates driven by two inverters, the last 0.3 um
+  N / 0.5 um P per unit (equal to the read stack and the hold PMOS).
+- The figures below up to "Review runs" were made before the hold PMOS, the
+  replica's plate devices and the neutralisers in the comparator; the
+  figures after them are in docs/notes/comp.md (kickback attempts 2 and 3).
 - Cu = cap_cmim 3.6 x 3.6 um = 20.0 fF. SUM's wire estimate 15 fF.
 - Measured parasitic on SUM from the step: tt, 35.441 mV at 1.2 V with
   Cu = 20.02 fF gives Ctot = 677.7 fF, Cpar = 47 fF (allowance 84 fF);

@@ -147,3 +147,26 @@ All schematic. Same commands as above unless given.
   and ss 1.0 V -40 C / ff 1.32 V 125 C not run after the change.
 - Noise, `signoff sim signoff/lirmac.toml noise --corner tt`: 0.168 mV rms
   (t_int 0.59 ns, an estimate from .noise).
+
+### Kickback attempts 2 and 3 (prech and thresh plate drives)
+
+All schematic, `signoff sim signoff/lirmac.toml kickback --corner ff` (both temperatures).
+- Attempt 2, a hold PMOS of 2/0.13 um per plate gated by RWL[i] (prech), REF's replica plates
+  straight on the rails: kickback_mv 3.85 / 3.08 at -40 / 125 C, atten_pct 1.75 / 2.89,
+  kick_even_mv 0.32 / 0.35, kick_cm_mv 3.64 / 3.42. A probe of the same deck at ff, -40 C (SUM, REF,
+  the tail, CKF, CLKC, Di, outputs written out around the strobes of the N = 0 and N = 16 cycles):
+  the tail starts to fall about 30 ps before CKF rises; in those 50 ps SUM moved -4.5 mV and REF
+  -2.1 mV (N = 16) and -4.0 against -1.9 mV (N = 0).
+- Attempt 3, the hold PMOS 0.5 um (= the threshold driver's PMOS per unit), the threshold driver's
+  NMOS 0.3 um per unit (= the read stack, two 0.6 um in series), REF's replica plates each behind
+  copies of those devices: kickback_mv 2.03 / 1.86, atten_pct 1.81 / 3.00, kick_even_mv -0.04 /
+  -0.04, kick_cm_mv 5.33 / 4.99. The same probe: SUM and REF now move alike (-5.2 and -5.0 mV at
+  the tail's fall); what is left follows the input's sign (REF - SUM moves toward zero by 1.9 mV at
+  N = 0 and by 1.2 mV at N = 16 for about 30 ps as the tail falls): the tail's fall reaches the two
+  inputs through the pair's gate-source capacitances, which differ with the +-19 mV input; the
+  compensation MIMs return only the common part. Not met (row 1.5 mV); see signoff/pending.
+- review_kickw0 at ff, -40 C (selected plates with weight 0, held by the keeper alone, N = 8):
+  kick_float_mv 2.12, kick_held_mv 1.74 (the same count with those rows unselected).
+- inl after attempt 3: `signoff sim signoff/lirmac.toml inl --corner tt` gain_mv 34.43, inl_lsb
+  0.0010; `--corner sf` gain_mv 28.67 (R6: at least 28), inl_lsb 0.0011. The gain at tt was 35.44
+  before the neutralisers (about 20 fF of gate on each input).

@@ -1,0 +1,125 @@
+# lirmac design notes: the failures met, their causes and fixes
+
+One entry a failure, newest last within each block. Every figure is from the schematic (xschem
+netlists with junction areas, estimated wire loads as kit `cparasitic`) in ngspice with the kit's
+models, and names its run. Longer run records are in `docs/notes/comp.md` (comparator and trim)
+and `docs/notes/column.md` (column, prech, thresh, inl and the review decks).
+
+## Comparator and trim (lirmac_comp, lirmac_trim)
+
+**C1. The latch hung at ss, -40 C, 1.0 V.** First cut: 2 um tail, balanced Di' inverters
+(P 2 um, N 0.5 um). Both Di nodes fell together to 0.3 V in 0.25 ns, the 7 mV Di split collapsed
+as the pair left saturation, both Di' rose together and the outputs sat at 0.45 to 0.55 V for
+over 5 ns. Cause: too little Di' skew for the latch where neither cross pair has gain. Fix: tail
+0.5/0.13 (a longer integration), Di' inverters skewed to trip high (P 4 um, N 0.3 um), latch
+tails 4 um, NMOS cross pair 2 um. Run: benches/delay.py at ss, 1.0 V, -40 C: 1.08 ns.
+
+**C2. Trim bit 4 was short: 0.35 mV at code 15 to 16 against a 0.86 mV mean.** Cause: all unit
+drivers were 0.3 um; as Di falls, 16 unit gates couple into bit 4's driver node and lift it, so
+bit 4 switched less than 16 units. Fix: the pull-down holding each bit's node scaled with the bit
+(0.3, 0.5, 1, 2, 4 um). Run: `offset.py codes`, tt, 1.2 V, 27 C: 15 to 16 is 1.10 mV, DNL +0.29
+step.
+
+**C3. (bench) A decision can stay unresolved near the trip.** In a noiseless run at ss -40 C the
+latch can still be balanced at the end of the run within microvolts of the trip. Fix in the
+bisection (benches/comp_lib.py): such a run counts as at the trip only if the points one tolerance
+either side decide clearly both ways; otherwise the bench fails.
+
+**C4. Deeper weak inversion, tried and dropped.** An input pair of 18/0.33 or a 0.3 um tail made
+the trim step smaller (0.44 mV) and the delay longer (1.66 ns at ss, -40 C) without reducing the
+trim's supply dependence.
+
+**C5. A fixed half-step pedestal could not centre the trim search.** The first trim had its
+half-unit pedestal on DIN in use as well as in TEST, so it only added to the raw offset that the
+search cancels; a sign search ends with a one-sided residual of 0 to 1 step (with a 1.2 mV step
+and half-step DNL, up to 1.8 mV). Fix: the pedestal (one unit on DIN, a dummy on DIP) is switched
+in only in TEST, with its sign chosen so that the search's one-sided residual of -1..0 step in TEST
+becomes -0.5..+0.5 step in use. Run: `offset.py trimmed --planted-mv 8`, nominal devices, trimmed
+at 1.2 V, 27 C: residual with TEST off +0.32 (tt, code 25), -0.33 (ss, 26), +0.40 mV (ff, 24).
+
+**C6. Kickback on SUM - REF, attempt 1: 12.6 / 13.9 mV at ff, -40 / 125 C (row 1.5 mV).**
+Causes (kickback deck probes): the Miller pull of the Di split through the input pair's Cgd
+(attenuation 9 to 11 %); a common kick of -15 to -18 mV by the strobe that SUM's floating
+unselected plates (keeper only, tau near 1 ns) turned differential; and a window that ran to the
+control's XOR, one gate after the outputs split. Fix: the window ends at the comparator's own
+decision (|OUTP - OUTN| through VDD/2); neutralisers MXP/MXN (10 x 1/0.13, gate on one input,
+source and drain on the other side's Di); MIMs from each input to two local clock copies (CKF with
+the tail's fall, CKS with the Di ramp) return the common charge; trim unit 0.2 to 0.3 um to restore
+the step (the neutralisers' load had cut it to 0.57 mV). Run: `signoff sim signoff/lirmac.toml
+kickback --corner ff`: 5.48 / 5.02 mV. A longer pair, a smaller tail, a cascode or a tail gated
+from CKF did not help (the last made it 10.8 / 11.3 mV).
+
+**C7. Kickback, attempt 2: 5.5 mV; unselected plates still floated.** Cause: with the keeper alone
+(38 kohm) SUM looked like 430 fF to the strobe's fast kick at N = 0, against REF's 714 fF. Fix: a
+hold PMOS per plate in prech, gate RWL[i], on while the row is not selected. Run: the same
+command: 3.85 / 3.08 mV at -40 / 125 C. Probing SUM, REF, the tail and CKF in the same deck (ff,
+-40 C) showed the rest: the tail starts to fall about 30 ps before CKF rises, and in those 50 ps
+SUM moved -4.5 mV while REF moved -2.1 mV, at N = 0 and at N = 16 alike. SUM's plates sit behind
+their drivers (read stack, hold PMOS, threshold inverters, tau 15 to 80 ps) while REF's replica
+plates sat straight on the rails.
+
+**C8. Kickback, attempt 3: the replica copies the plate drives.** Fix: every plate of SUM on VDD
+behind 0.5 um of PMOS (hold PMOS 2 to 0.5 um, equal to the threshold driver's PMOS per unit),
+every plate on VSS behind 0.3 um of NMOS (the read stack; the threshold driver's NMOS per unit
+0.25 to 0.3 um), and REF's 16 + 15.5 replica plates each behind a copy of those devices, so that
+the two lines see one impedance at every N and T. Run: see `docs/notes/comp.md` (kickback, after
+attempt 3) and the review table.
+
+## Column (lirmac_bitcell, lirmac_prech, lirmac_thresh, lirmac_column)
+
+**K1. The VCM switches were too weak at ss, -40 C, 1.0 V.** The first transmission gates
+(N 1/0.13, P 2/0.13) measured 6.1 kohm at VCM = 0.7 V, a 4.4 ns time constant with SUM's 0.72 pF,
+so about 10 % of the strobe's kick survived into the next cycle (the inl fit sat 0.24 mV off at
+threshold at ss; the IN set's first step 0.6 % larger than the W set's). Fix: N 4/0.13, P 8/0.13
+(1.5 kohm, 1.1 ns). Run: `signoff sim signoff/lirmac.toml inl --corner ss`: mid_mv -0.02 mV, the
+two sets within 0.2 %.
+
+**K2. (bench) The inl deck's W set was one count off.** Row 0 was cleared before the first W cycle,
+so the set began at N = 15. The fit (benches/inl_fit.py) caught it: gain match 100 %, INL 0.8 LSB.
+Fix: the first clearing write moved one cycle later.
+
+**K3. (bench) `.meas` lines of a netlist are not vectors inside `.control` after `run`.** Fix:
+review_r2k measures inside the control block.
+
+**K4. (build) The netlist of a cell with a long port list lost its last ports.** xschem comments
+out the top cell's `.subckt` line for the netlist and its continuation lines with it; the build
+restored only the first line, so lirmac_prech (39 ports after RWL0..15 were added) was netlisted
+with 23 ports and every deck failed with "too many parameters". Fix: the Makefile restores the
+continuation lines too.
+
+## Control, macro and benches (lirmac_ctrl, lirmac, benches/column_check.py)
+
+**L1. PHE fell only 0.16 ns before PHB closed** (>= 0.2 ns asked, the plan, section 4), on the
+stand-alone logic bench at tt. Cause: PHE went through and3 + buf_4 after RUN fell while PHB closed
+one delay after RUN through one NOR. Fix: PHB's edges taken from a later tap than PHE's (first
+cut: four taps; now two taps and two buffers on PHB's path alone, see the cell's header).
+
+**L2. The fallback fired after every decision.** Cause: the fallback was CLKC and CLKC delayed; a
+decision cleared RUN but CLKC falls later, so the pulse already in the chain arrived while CLKC
+was high. Fix: the chain's input is CLKC & !decision; since the second cut the pulse is also cut
+after every second delay cell, so a decision stops the chain within two cells.
+
+**L3. The column deck's operating point failed at ss, -40 C.** Cause: every source started at its
+full value at t = 0 and the DC solution of the 1000-device macro did not converge. Fix: the
+supplies and VCM ramp from 0 over 1 ns (benches/column_check.py writes the decks).
+
+**L4. (bench) PWL times past 1 us came out non-increasing.** Cause: the deck writer printed times
+with too few digits. Fix: times to the picosecond ("%.3fn").
+
+**L5. Power of the control logic, attempt 1 to 2: 93.9 then 67.5 uW.** The first control cut
+(kit latches with their own clock inverters, four dlygate4sd3 phase taps, a six-cell fallback chain
+run to its end every cycle, buf_4 drivers) drew 93.9 uW at tt, 1.2 V, 50 MS/s in the macro's power
+bench; with the column and comparator, 128.4 uW against the 100 uW row. Second cut: a NOR latch for
+RUN, two phase taps, the fallback cut after every second cell, latches of one AOI gate and an
+inverter on two small clock nets per group, RWL gates fed by the latch's inverted node so a row
+with IN = 0 does not switch, buffers no larger than their loads. Run: `signoff sim
+signoff/lirmac.toml power --corner tt`: power_ctrl_uw 67.5, power_analog_uw 41.7, power_uw 109.2.
+Not met; a third attempt is under way (see the review table and signoff/pending for the latest).
+
+**L6. SUM rises above VDD at 1.0 V.** At N = 0, T = 15 the line sits 15.5 steps above VCM: about
+1.14 V at 1.0 V, 140 mV above VDD on the PMOS side of the VCM switch. No error came of it in the
+column runs at ss and sf; watched, not changed.
+
+**L7. Simulation time of the whole macro.** With `.tran 20p` ngspice capped the step at 20 ps;
+an explicit largest step of 1 ns halved the run time. About 0.7 s of CPU per simulated ns at tt:
+the column deck takes about 30 minutes a corner, single-threaded.
