@@ -48,7 +48,7 @@ ROWS_PER_SLOT = 8    # writes: 2.2 ns a row (WD, then WWL for 1.5 ns)
 WSTEP = 2.2e-9
 TMAX = 1e-9          # largest time step: the edges set the step, not tstep
 RAMP = 3e-9          # supplies rise from 0 over this time, before the first slot at 5 ns
-                     # (over 1 ns the ss, -40 C run stopped at 0.41 ns: timestep too small)
+RAMP_STEP = 50e-12   # ... in steps this short, so the solver takes no long step there
 
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
@@ -239,7 +239,8 @@ def _head(title, about, slots, split):
           "* rows a slot). IN and THR change at CLK fall + 0.1 ns for the next cycle",
           "* (R1). TRIM = %d, TEST = 0."
           % TRIM_CODE,
-          "* Pins through 200 ohm with 100 ps edges; VDD through 1 ohm; VCM from {vcm}",
+          "* Pins through 200 ohm with 100 ps edges; VDD through 1 ohm with 10 pF of",
+          "* decoupling at the macro; VCM from {vcm}",
           "* through 500 ohm; DOUT loaded with 10 fF.",
           "* Slot list (k: kind IN THR -> N, expected DOUT):"]
     for k, s in enumerate(slots):
@@ -257,15 +258,25 @@ def _head(title, about, slots, split):
           ".include $ROOT/spice/lirmac.spice",
           "",
           "* supplies"]
-    # The supplies and VCM rise from 0 over the first ns, so the operating
+    # The supplies and VCM rise from 0 over the first 3 ns, so the operating
     # point is that of a powered-down macro (a powered-up one did not
-    # converge at ss, -40 C); the first CLK rise is at 5 ns.
-    ramp = lambda v: "pwl(0 0 %s %s)" % (_fmt_t(RAMP), v)
+    # converge at ss, -40 C); the first CLK rise is at 5 ns. Each supply has
+    # 10 pF of decoupling at the macro (1 ohm x 10 pF = 10 ps). The ramp is
+    # a staircase of 50 ps points: its breakpoints keep the solver's step
+    # short while the logic's latches settle at a low supply. A straight
+    # ramp stopped with "timestep too small" on VDD (at 0.41 ns at ss, -40 C
+    # over 1 ns; at 0.82 ns at tt and 1.05 ns at ss over 3 ns).
+    n = int(round(RAMP / RAMP_STEP))
+
+    def ramp(v):
+        pts = ["%s {%s*%.4f}" % (_fmt_t(k * RAMP_STEP), v.strip("{}"), k / n) for k in range(n + 1)]
+        rows = [" ".join(pts[i:i + 6]) for i in range(0, len(pts), 6)]
+        return "pwl(\n+ " + "\n+ ".join(rows) + "\n+ )"
     if split:
-        L += ["vsup vdd_s 0 " + ramp("{vdd}"), "rsup vdd_s VDD 1",
-              "vsupl vddl_s 0 " + ramp("{vdd}"), "rsupl vddl_s VDDL 1"]
+        L += ["vsup vdd_s 0 " + ramp("{vdd}"), "rsup vdd_s VDD 1", "cdec VDD 0 10p",
+              "vsupl vddl_s 0 " + ramp("{vdd}"), "rsupl vddl_s VDDL 1", "cdecl VDDL 0 10p"]
     else:
-        L += ["vsup vdd_s 0 " + ramp("{vdd}"), "rsup vdd_s VDD 1"]
+        L += ["vsup vdd_s 0 " + ramp("{vdd}"), "rsup vdd_s VDD 1", "cdec VDD 0 10p"]
     L += ["vcms vcm_s 0 " + ramp("{vcm}"), "rcms vcm_s VCM 500", "", "* pins"]
     for p, pts in sorted(_pin_events(slots).items()):
         L += _pwl_lines(p, pts)

@@ -42,7 +42,7 @@ unless the line names another run.
 | row (the specification) | limit | figure | where | status |
 |---|---|---|---|---|
 | function_tt: 64 decisions at 50 MS/s, tt | 0 errors | 0 errors, worst margin 17.1 mV | column bench, tt 1.2 V 27 C | met |
-| function: the same at every corner | 0 errors | 0 errors at tt, ff, sf, fs (margins 17.1, 18.6, 14.3, 18.8 mV); ss: COLUMN_SS | column bench | COLUMN_SS_STATUS |
+| function: the same at every corner | 0 errors | 0 errors at tt, ss, ff, sf, fs (margins 17.1, 14.3, 18.6, 14.3, 18.8 mV) | column bench; ss from `signoff sim ... column --corner ss` after the supply ramp was lengthened | met |
 | offset_trimmed: after the 1.2 V, 27 C trim, 10 seeds | <= 5 mV | 2.88 mV worst of 120 (ss, 1.0 V, -40 C, seed 9) | offset bench, tt/ss/ff x 1.0/1.32 V x -40/125 C | met (schematic; extraction pending) |
 | delay: 1 mV into 10 fF, ss, 1.0 V | <= 2 ns | 1.430 ns at -40 C, 1.263 ns at 125 C | delay bench, codes 0, 15, 31, both signs | met (schematic; extraction pending) |
 | kickback: differential, on SUM - REF, ff | <= 1.5 mV | 2.03 mV at -40 C, 1.86 mV at 125 C | kickback bench | not met (pending) |

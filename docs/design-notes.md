@@ -62,8 +62,11 @@ plates sat straight on the rails.
 behind 0.5 um of PMOS (hold PMOS 2 to 0.5 um, equal to the threshold driver's PMOS per unit),
 every plate on VSS behind 0.3 um of NMOS (the read stack; the threshold driver's NMOS per unit
 0.25 to 0.3 um), and REF's 16 + 15.5 replica plates each behind a copy of those devices, so that
-the two lines see one impedance at every N and T. Run: see `docs/notes/comp.md` (kickback, after
-attempt 3) and the review table.
+the two lines see one impedance at every N and T. Run: the same command: 2.03 / 1.86 mV; SUM and
+REF now move alike (even part -0.04 mV). What is left follows the input's sign (about 10 % of
+the +-19 mV input for 30 ps as the tail falls): the tail's fall reaches the inputs through the
+pair's gate-source capacitances, which differ with the input, and the compensation MIMs return
+only the common part. Not met after three attempts; listed in signoff/pending with this analysis.
 
 ## Column (lirmac_bitcell, lirmac_prech, lirmac_thresh, lirmac_column)
 
@@ -99,22 +102,37 @@ decision cleared RUN but CLKC falls later, so the pulse already in the chain arr
 was high. Fix: the chain's input is CLKC & !decision; since the second cut the pulse is also cut
 after every second delay cell, so a decision stops the chain within two cells.
 
-**L3. The column deck's operating point failed at ss, -40 C.** Cause: every source started at its
-full value at t = 0 and the DC solution of the 1000-device macro did not converge. Fix: the
-supplies and VCM ramp from 0 over 1 ns (benches/column_check.py writes the decks).
+**L3. The column deck's start failed: first its operating point, then the supply ramp.** Every
+source at its full value at t = 0 gave no DC solution of the 1000-device macro at ss, -40 C. The
+supplies and VCM then rose from 0 over 1 ns, which later stopped at 0.41 ns at ss, -40 C with
+"timestep too small" on VDD; over 3 ns it stopped at 0.82 ns (power deck, tt) and 1.05 ns (ss)
+once the logic had changed. Cause: long solver steps across the ramp while the logic's latches
+settle at a supply of a few hundred mV. Fix (benches/column_check.py writes the decks): a 3 ns
+ramp drawn as a staircase of 50 ps points, whose breakpoints keep the steps short there, and
+10 pF of decoupling on each supply at the macro. Checked on the first 8 ns of the column deck at
+all five corners, the power deck at tt and the kickback deck at ff, -40 and 125 C.
 
 **L4. (bench) PWL times past 1 us came out non-increasing.** Cause: the deck writer printed times
 with too few digits. Fix: times to the picosecond ("%.3fn").
 
-**L5. Power of the control logic, attempt 1 to 2: 93.9 then 67.5 uW.** The first control cut
-(kit latches with their own clock inverters, four dlygate4sd3 phase taps, a six-cell fallback chain
-run to its end every cycle, buf_4 drivers) drew 93.9 uW at tt, 1.2 V, 50 MS/s in the macro's power
-bench; with the column and comparator, 128.4 uW against the 100 uW row. Second cut: a NOR latch for
-RUN, two phase taps, the fallback cut after every second cell, latches of one AOI gate and an
-inverter on two small clock nets per group, RWL gates fed by the latch's inverted node so a row
-with IN = 0 does not switch, buffers no larger than their loads. Run: `signoff sim
-signoff/lirmac.toml power --corner tt`: power_ctrl_uw 67.5, power_analog_uw 41.7, power_uw 109.2.
-Not met; a third attempt is under way (see the review table and signoff/pending for the latest).
+**L5. Power of the control logic: three attempts, 93.9, 67.5, 64.0 uW; the row not met.** The
+first control cut (kit latches with their own clock inverters, four dlygate4sd3 phase taps, a
+six-cell fallback chain run to its end every cycle, buf_4 drivers) drew 93.9 uW at tt, 1.2 V,
+50 MS/s in the macro's power bench; with the column and comparator, 128.4 uW against the 100 uW
+row (the plan budgets 15 uW for control and RWL). Second cut: a NOR latch for RUN, two phase
+taps, the fallback cut after every second cell, latches of one AOI gate and an inverter on two
+small clock nets per group, RWL gates fed by the latch's inverted node so a row with IN = 0 does
+not switch, buffers no larger than their loads: 67.5 uW (power_uw 109.2). Third cut: a fallback
+chain of stacked nand4/nor4 gates that a decision stops within a stage or two (5.6 to 2.7 uW),
+smaller PHS and PHBB drivers: 64.0 uW (power_uw 105.7, with the 2 um hold PMOS). All runs
+`signoff sim signoff/lirmac.toml power --corner tt`, schematic. A per-cell split of the logic's
+supply (the header of spice/lirmac_ctrl.spice) leaves 18 uW in the input latches' clocks (42
+clock pins, sized for the 0.5 ns hold at ss), 8 uW in the latches, 6 uW on PHE's net (21 gate
+inputs): resizing cannot reach the plan's 15 uW; a cheaper latch or RWL-gating architecture is
+needed. Failures on the way: latch-clock NANDs of size 1 let G fall 0.50 to 0.69 ns after CLK rise
+at ss, 1.0 V, past the 0.5 ns hold (reverted to nand2_2); swapping input pins to the faster side
+raised the total by 2 uW and cut PHE to PHB at ff to 0.219 ns (reverted); renaming the fallback
+net broke the column bench, which reads it (fb kept).
 
 **L6. SUM rises above VDD at 1.0 V.** At N = 0, T = 15 the line sits 15.5 steps above VCM: about
 1.14 V at 1.0 V, 140 mV above VDD on the PMOS side of the VCM switch. No error came of it in the
