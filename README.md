@@ -36,18 +36,18 @@ one count moves SUM by VDD Cu / Ctot, about 29.6 mV at 1.0 V (schematic, inl ben
 
 ## Results
 
-Figures of the whole `signoff run signoff/lirmac.toml` (all corners, `-j 5`), schematic view,
-unless the line names another run.
+Figures of the whole `signoff run signoff/lirmac.toml` in CI (`.ci/run` on a clean clone, all
+corners), schematic view.
 
 | row (the specification) | limit | figure | where | status |
 |---|---|---|---|---|
 | function_tt: 64 decisions at 50 MS/s, tt | 0 errors | 0 errors, worst margin 17.1 mV | column bench, tt 1.2 V 27 C | met |
-| function: the same at every corner | 0 errors | 0 errors at tt, ss, ff, sf, fs (margins 17.1, 14.3, 18.6, 14.3, 18.8 mV) | column bench; ss from `signoff sim ... column --corner ss` after the supply ramp was lengthened | met |
+| function: the same at every corner | 0 errors | 0 errors at tt, ss, ff, sf, fs (margins 17.1, 14.3, 18.6, 14.3, 18.8 mV; 87 decisions each, no fallback) | column bench | met |
 | offset_trimmed: after the 1.2 V, 27 C trim, 10 seeds | <= 5 mV | 2.88 mV worst of 120 (ss, 1.0 V, -40 C, seed 9) | offset bench, tt/ss/ff x 1.0/1.32 V x -40/125 C | met (schematic; extraction pending) |
 | delay: 1 mV into 10 fF, ss, 1.0 V | <= 2 ns | 1.430 ns at -40 C, 1.263 ns at 125 C | delay bench, codes 0, 15, 31, both signs | met (schematic; extraction pending) |
-| kickback: differential, on SUM - REF, ff | <= 1.5 mV | 2.03 mV at -40 C, 1.86 mV at 125 C | kickback bench | not met (pending) |
+| kickback: differential, on SUM - REF, ff | <= 1.5 mV | 1.95 mV at -40 C, 1.87 mV at 125 C | kickback bench | not met (pending) |
 | inl: counts 0 to 16 | <= 0.15 LSB | 0.0011 LSB worst (sf); gain 28.7 (sf) to 37.9 mV (fs) | inl bench, every corner | met |
-| power: column, comparator, control, VCM, tt, 1.2 V, 50 MS/s | <= 100 uW | POWER_FIG | power bench | POWER_STATUS |
+| power: column, comparator, control, VCM, tt, 1.2 V, 50 MS/s | <= 100 uW | 103.1 uW: control logic 62.4, column, comparator and trim 40.7, VCM 0.005 | power bench, 64 decisions, all ones stored | not met (pending) |
 | model_delay | within 20 % | no model yet | | not built (pending) |
 | trim_residual: ten seeds at 1.2 V | <= 1 step | no sequencer yet | | not built (pending) |
 | noise (stretch): estimate from .noise | <= 1 mV rms | 0.228 mV rms worst (ff) | noise bench, every corner | met |
@@ -72,7 +72,8 @@ pending list.
     make column     # the main job: the whole macro on transistors at the typical corner
     make test       # the tests: own tests, then signoff run on each configuration, then the pending list
 
-`make test` is what CI (`.ci/run`) runs. `make check` runs the project's own tests alone (seconds);
+`make test` is what CI (`.ci/run`) runs; on 8 cores it takes about 32 minutes, most of it the
+column bench at ss, 1.0 V, -40 C (one ngspice thread a run). `make check` runs the project's own tests alone (seconds);
 `make netlist` netlists the xschem leaf cells into `build/xschem/`; `make review` reruns the
 design-review decks.
 

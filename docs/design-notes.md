@@ -62,7 +62,8 @@ plates sat straight on the rails.
 behind 0.5 um of PMOS (hold PMOS 2 to 0.5 um, equal to the threshold driver's PMOS per unit),
 every plate on VSS behind 0.3 um of NMOS (the read stack; the threshold driver's NMOS per unit
 0.25 to 0.3 um), and REF's 16 + 15.5 replica plates each behind a copy of those devices, so that
-the two lines see one impedance at every N and T. Run: the same command: 2.03 / 1.86 mV; SUM and
+the two lines see one impedance at every N and T. Run: the same command: 2.03 / 1.86 mV (1.95 /
+1.87 mV in the CI run, with the third control cut); SUM and
 REF now move alike (even part -0.04 mV). What is left follows the input's sign (about 10 % of
 the +-19 mV input for 30 ps as the tail falls): the tail's fall reaches the inputs through the
 pair's gate-source capacitances, which differ with the input, and the compensation MIMs return
@@ -124,7 +125,8 @@ taps, the fallback cut after every second cell, latches of one AOI gate and an i
 small clock nets per group, RWL gates fed by the latch's inverted node so a row with IN = 0 does
 not switch, buffers no larger than their loads: 67.5 uW (power_uw 109.2). Third cut: a fallback
 chain of stacked nand4/nor4 gates that a decision stops within a stage or two (5.6 to 2.7 uW),
-smaller PHS and PHBB drivers: 64.0 uW (power_uw 105.7, with the 2 um hold PMOS). All runs
+smaller PHS and PHBB drivers: 64.0 uW (power_uw 105.7, with the 2 um hold PMOS; in the CI run
+with the 0.5 um hold, 62.4 uW and power_uw 103.1). All runs
 `signoff sim signoff/lirmac.toml power --corner tt`, schematic. A per-cell split of the logic's
 supply (the header of spice/lirmac_ctrl.spice) leaves 18 uW in the input latches' clocks (42
 clock pins, sized for the 0.5 ns hold at ss), 8 uW in the latches, 6 uW on PHE's net (21 gate

@@ -8,7 +8,7 @@ bench; the review decks run by `make review`. Block notes with the full tables a
 
 | finding | fix in the design | test or run | result | run |
 |---|---|---|---|---|
-| R1 evaluate ended at the strobe | IN, THR, TEST latched in lirmac_ctrl; RWL and plates held until the decision; then PHE falls, PHB, PHS, CLKC (the plan, section 4) | column bench: IN and THR change at CLK fall + 0.1 ns; zero errors at every corner; SUM - REF from strobe to decision in the kickback bench | 0 errors of 64 at tt, ss, ff, sf, fs (worst margin 14.3 mV, ss and sf); excursion 2.03 mV at ff (1.5 asked: open, see kickback in signoff/pending) | signoff run (column, kickback) |
+| R1 evaluate ended at the strobe | IN, THR, TEST latched in lirmac_ctrl; RWL and plates held until the decision; then PHE falls, PHB, PHS, CLKC (the plan, section 4) | column bench: IN and THR change at CLK fall + 0.1 ns; zero errors at every corner; SUM - REF from strobe to decision in the kickback bench | 0 errors of 64 at tt, ss, ff, sf, fs (worst margin 14.3 mV, ss and sf); excursion 1.95 mV at ff (1.5 asked: open, see kickback in signoff/pending) | signoff run (column, kickback) |
 | R2 unselected plates floated | half-latch keeper on every BP; since attempt 2 of the kickback also a hold PMOS per plate gated by RWL[i] | review_r2k (DC, sf -40 C 1.0 V); inl with N set by IN and by W; review_r2 (W = 0x00FF, IN = 0xFFFF) at ff and fs; column writes 0x00FF | stack 49.7 uA against keeper 7.46 uA: 6.7 : 1 (4 : 1 asked); IN and W steps 0 -> 1 and 15 -> 16 within 0.15 % at every corner (1 % asked); unselected BP within 0.25 mV (ff) and 0.23 mV (fs) of VDD at the strobe (5 mV asked) | signoff sim review_r2k --corner sf; signoff run (inl); signoff sim review_r2 --corner ff, fs |
 | R3 plates released above VDD | PHS opens first, PHB 0.2 ns or more later; keeper and hold bleed the injection | review_r3 (the column drawn out, precharge PMOS x1 and x3) | largest |SUM - REF -+ 0.5 step| 0.004 mV (0.3 asked); with 3x PMOS 0.005 mV; shift 0.005 mV (0.2 asked) | signoff sim review_r3 --corner tt |
 | R4 REF did not copy SUM | REF: 16 Cu on VDD, 15.5 on VSS, the same switches, TEST-switch and input loads, a dummy of SUM's wire; since attempt 3 each replica plate behind a copy of SUM's plate drives | review_r4 (VDD through 1 ohm, +10 mV step during evaluate); kick_even_mv of the kickback bench | SUM - REF moves 0.148 mV (0.3 asked), of which 0.139 mV is the signal's own scaling with VDD; even kick -0.04 mV at ff | signoff sim review_r4 --corner tt; signoff run (kickback) |
