@@ -32,7 +32,7 @@ Di nodes. The trim is found once, in test mode at 1.2 V and 27 C, and must hold 
 ```
 
 At threshold the injected charge is zero, so SUM sits at VCM whatever the total capacitance is;
-one count moves SUM by VDD Cu / Ctot, about 29.6 mV at 1.0 V (schematic, inl bench, ss).
+one count moves SUM by VDD Cu / Ctot, about 28.8 mV at 1.0 V (schematic, inl bench in the CI run, ss).
 
 ## Results
 

@@ -35,7 +35,9 @@ search cancels; a sign search ends with a one-sided residual of 0 to 1 step (wit
 and half-step DNL, up to 1.8 mV). Fix: the pedestal (one unit on DIN, a dummy on DIP) is switched
 in only in TEST, with its sign chosen so that the search's one-sided residual of -1..0 step in TEST
 becomes -0.5..+0.5 step in use. Run: `offset.py trimmed --planted-mv 8`, nominal devices, trimmed
-at 1.2 V, 27 C: residual with TEST off +0.32 (tt, code 25), -0.33 (ss, 26), +0.40 mV (ff, 24).
+at 1.2 V, 27 C: residual with TEST off +0.32 (tt, code 25), -0.33 (ss, 26), +0.40 mV (ff, 24); on
+the current comparator and trim -0.235 (tt, 25), +0.015 (ss, 27), -0.205 mV (ff, 24)
+(`signoff sim` of the offset bench with `--planted-mv 8`, docs/notes/comp.md).
 
 **C6. Kickback on SUM - REF, attempt 1: 12.6 / 13.9 mV at ff, -40 / 125 C (row 1.5 mV).**
 Causes (kickback deck probes): the Miller pull of the Di split through the input pair's Cgd

@@ -170,3 +170,22 @@ All schematic, `signoff sim signoff/lirmac.toml kickback --corner ff` (both temp
 - inl after attempt 3: `signoff sim signoff/lirmac.toml inl --corner tt` gain_mv 34.43, inl_lsb
   0.0010; `--corner sf` gain_mv 28.67 (R6: at least 28), inl_lsb 0.0011. The gain at tt was 35.44
   before the neutralisers (about 20 fF of gate on each input).
+
+### Planted +8 mV on the current comparator and trim (R8, S1)
+
+Schematic, nominal devices, a scratch copy of signoff/lirmac.toml whose offset command is
+`python3 benches/offset.py trimmed --planted-mv 8`, run as `signoff sim <copy> offset --corner C
+--samples 0 --at vdd=1.0,1.32 --at temp=-40,125` for C = tt, ss, ff. Trimmed at 1.2 V, 27 C in
+TEST; the residual at the trim point read with TEST off: tt code 25, -0.235 mV; ss code 27,
++0.015 mV; ff code 24, -0.205 mV (within half a step everywhere; the step there is 0.8 mV).
+Offset in use (walk from the trim point), mV:
+
+| corner | 1.0 V -40 C | 1.0 V 125 C | 1.32 V -40 C | 1.32 V 125 C |
+|---|---|---|---|---|
+| tt | -3.65 (-3.41) | -0.47 (-0.23) | -0.52 (-0.29) | +2.80 (+3.04) |
+| ss | -4.15 (-4.17) | -0.58 (-0.59) | -0.05 (-0.06) | +3.73 (+3.72) |
+| ff | -2.99 (-2.78) | -0.22 (-0.01) | -0.60 (-0.39) | +2.51 (+2.71) |
+
+All within 5 mV; three points miss the review's 3.5 mV (ss and tt at 1.0 V, -40 C; ss at 1.32 V,
+125 C): the walk is up to 52 % of the amount trimmed (ss, 1.0 V, -40 C), against the plan's
+-30 / +45 %. The earlier table above was made before the neutralisers and the 0.3 um trim unit.
