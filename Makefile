@@ -7,13 +7,16 @@
 SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
 XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON     ?= python3
 CELLS      := lirmac_bitcell lirmac_prech lirmac_thresh lirmac_comp lirmac_trim
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
+DRAWN      := lirmac_comp lirmac_trim
+LAYOUTS    := $(DRAWN:%=build/layout/%.gds)
 CONFIGS    := $(wildcard signoff/*.toml)
 CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all schematics netlist column check test signoff pending review clean
+.PHONY: all schematics netlist layout column check test signoff pending review clean
 all: netlist
 
 netlist: $(NETLISTS)
@@ -35,6 +38,16 @@ build/xschem/%.spice: xschem/%.sch
 	     h && /^\*\+/{sub(/^\*/, ""); print; next} \
 	     {h = 0; sub(/^\*\*\.ends/, ".ends"); print}' $@ > $@.tmp && mv $@.tmp $@
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
+
+# The drawn cells: each layout/CELL.tcl is run by Magic from the project root
+# and writes build/layout/CELL.gds. Magic's exit code is not trusted.
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null || true
+	@test -s $@ || { echo "magic wrote no layout for $*"; tail -20 build/layout/$*.log; exit 1; }
 
 column: netlist
 	signoff sim signoff/lirmac.toml column --corner tt
