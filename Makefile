@@ -16,7 +16,7 @@ LAYOUTS    := $(DRAWN:%=build/layout/%.gds)
 CONFIGS    := $(wildcard signoff/*.toml)
 CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all schematics netlist layout column check test signoff pending review clean
+.PHONY: all schematics netlist layout column check test signoff pending review crossings mismatch-column walk clean
 all: netlist
 
 netlist: $(NETLISTS)
@@ -58,7 +58,7 @@ check: netlist
 signoff: netlist
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
-# The design-review decks (docs/review.md records what they printed). R7's
+# The design-review decks (doc/notes/column.md records what they printed). R7's
 # cap-mismatch run is 30 fixed-seed samples at ss.
 review: netlist
 	signoff sim signoff/lirmac.toml review_r2k --corner sf
@@ -68,6 +68,17 @@ review: netlist
 	signoff sim signoff/lirmac.toml review_r4 --corner tt
 	signoff sim signoff/lirmac.toml review_r7 --corner ss --samples 30
 	signoff sim signoff/lirmac.toml review_kickw0 --corner ff
+
+# Records run once outside CI; doc/records.md keeps what they printed, misses
+# included. Each ends in a signoff verdict, and a FAIL there is a recorded miss.
+crossings: netlist layout
+	-signoff run records/crossings.toml
+
+mismatch-column: netlist layout
+	-signoff run records/mismatch.toml
+
+walk: netlist layout
+	-signoff run records/walk.toml
 
 pending:
 	@echo "== signoff/pending: what is not met or not built yet"; cat signoff/pending

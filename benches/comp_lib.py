@@ -26,7 +26,7 @@ class BenchError(RuntimeError):
 
 
 # ---------------------------------------------------------------- searches
-def bisect_trip(decide, lo, hi, tol):
+def bisect_trip(decide, lo, hi, tol, dlo=None, dhi=None):
     """Trip point of a monotonic decision function by bisection.
 
     decide(v) returns +1 above the trip point, -1 below it, and 0 when the
@@ -34,10 +34,12 @@ def bisect_trip(decide, lo, hi, tol):
     window of the trip).  lo and hi must bracket the trip with clear
     decisions (decide(lo) = -1, decide(hi) = +1), else BenchError.  A 0 is
     accepted only when the points tol either side decide -1 and +1.
+    Decisions already made at lo and hi may be passed as dlo and dhi.
     Returns the midpoint of the last bracket, within tol/2 of the trip."""
     if not lo < hi or tol <= 0:
         raise BenchError('bad bracket %r..%r or tol %r' % (lo, hi, tol))
-    dlo, dhi = decide(lo), decide(hi)
+    dlo = decide(lo) if dlo is None else dlo
+    dhi = decide(hi) if dhi is None else dhi
     for d in (dlo, dhi):
         if d not in (1, -1, 0):
             raise BenchError('decision %r is not +1, -1 or 0' % (d,))
@@ -247,6 +249,15 @@ class Comparator:
     def offset(self, code, lo=-0.05, hi=0.05, tol=10e-6):
         """Trip point V(INP) - V(INN) in volts at this code, TEST off."""
         return bisect_trip(lambda v: self.decide(v, code, 0), lo, hi, tol)
+
+    def offset_near(self, code, center, half, tol=10e-6):
+        """Trip point as offset(), bracketed first within center +- half,
+        and within +-50 mV when the narrow bracket does not hold it."""
+        lo, hi = center - half, center + half
+        dlo, dhi = self.decide(lo, code), self.decide(hi, code)
+        if dlo == -1 and dhi == 1:
+            return bisect_trip(lambda v: self.decide(v, code, 0), lo, hi, tol, dlo, dhi)
+        return self.offset(code, tol=tol)
 
     def search(self):
         """The 5-bit sign search in TEST (inputs shorted, dv = 0)."""

@@ -27,6 +27,7 @@ import comp_lib as cl  # noqa: E402
 
 TRIM_VDD, TRIM_TEMP = 1.2, 27.0
 MID_CODE = 16
+WEIGHT_TOL = 40e-6
 
 
 def main(argv):
@@ -44,7 +45,7 @@ def main(argv):
         return cl.Comparator(env['SIGNOFF_HEADER'], env['SIGNOFF_NETLIST'], wd, vdd=vdd, temp=temp, vos=vos)
 
     if a.mode == 'raw':
-        off = comp('raw', env['vdd'], env['temp']).offset(MID_CODE)
+        off = comp('raw', env['vdd'], env['temp']).offset_near(MID_CODE, 0.0, 15e-3)
         print('offset_mv = %.4f' % (off * 1e3))
         print('code = %d' % MID_CODE)
     elif a.mode == 'codes':
@@ -59,15 +60,16 @@ def main(argv):
     else:
         s = comp('search', TRIM_VDD, TRIM_TEMP)
         code = s.search()
-        off_search = s.offset(code)
+        off_search = s.offset_near(code, 0.0, 3e-3)
         u = comp('use', env['vdd'], env['temp'])
-        off = u.offset(code)
+        off = u.offset_near(code, off_search, 6e-3)
         nxt = code + 1 if code < 31 else code - 1
-        # the weight: one more code moves the trip up by about a step
+
+        # trim weight: one code moves the trip by about a step
         if nxt > code:
-            off2 = u.offset(nxt, lo=off - 1e-3, hi=off + 6e-3)
+            off2 = u.offset(nxt, lo=off - 1e-3, hi=off + 6e-3, tol=WEIGHT_TOL)
         else:
-            off2 = u.offset(nxt, lo=off - 6e-3, hi=off + 1e-3)
+            off2 = u.offset(nxt, lo=off - 6e-3, hi=off + 1e-3, tol=WEIGHT_TOL)
         step = (off2 - off) / (nxt - code)
         r = comp('recheck', TRIM_VDD, TRIM_TEMP)
         off_again = r.offset(code, lo=off_search - 0.5e-3, hi=off_search + 0.5e-3)

@@ -1,32 +1,9 @@
-* lirmac_column: one 16-row binary compute-in-memory column (hand-written).
-* 16 8T bit cells, one unit capacitor each (top plate on SUM, bottom plate
-* BP[i] pulled to 0 by the cell's read stack when RWL[i] = Q = 1), the
-* precharge network (plate precharge, row holds, keepers, VCM switches,
-* REF replica) and the threshold array (15 Cu + half unit, plates driven by
-* TE/TEH).
-* The comparator is not here: the macro reads REF (its INP) against SUM (INN).
-*
-*   V(SUM) - VCM = (T + 0.5 - N) VDD Cu / Ctot,  Ctot = 31.5 Cu + Cpar
-*
-* Cu = cap_cmim 3.6 x 3.6 um = 20.0 fF (1.5 fF/um2, 40 aF/um of edge).
-*
-* Estimated wire loads (kit cparasitic; metal at about 0.1 fF/um with
-* fringe, a row pitch of 4.6 um set by the unit capacitor):
-*   SUM  the line over the 16 column units and the 16 threshold units,
-*        2 x 16 x 4.6 um = 147 um, 0.1 fF/um: 15 fF. lirmac_prech gives REF
-*        a dummy of exactly this value (CWREF); change both together.
-*   BL, BLB  16 x 4.6 um + 10 um to the write driver, Metal2: 8.4 fF each.
-*   WWL[i], RWL[i]  across the cell and capacitor (about 8 um) and 15 um
-*        from the control block, Metal1/2: 2.3 fF each (RWL[i] also runs on
-*        to its hold PMOS in prech, within the same 15 um).
-*   BP[i]  read stack to capacitor bottom plate to prech, about 12 um: 1.2 fF.
-*
 .subckt lirmac_column WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10
 + WWL11 WWL12 WWL13 WWL14 WWL15 BL BLB RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7
 + RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 PHS PHSB PHB PHBB TE0 TE1 TE2
 + TE3 TEH VCM SUM REF VDD VSS
 
-* bit cells: WWL BL BLB RWL BP VDD VSS
+* BIT CELLS
 xcell0  WWL0  BL BLB RWL0  BP0  VDD VSS lirmac_bitcell
 xcell1  WWL1  BL BLB RWL1  BP1  VDD VSS lirmac_bitcell
 xcell2  WWL2  BL BLB RWL2  BP2  VDD VSS lirmac_bitcell
@@ -44,7 +21,8 @@ xcell13 WWL13 BL BLB RWL13 BP13 VDD VSS lirmac_bitcell
 xcell14 WWL14 BL BLB RWL14 BP14 VDD VSS lirmac_bitcell
 xcell15 WWL15 BL BLB RWL15 BP15 VDD VSS lirmac_bitcell
 
-* unit capacitors: top plate SUM, bottom plate BP[i]
+* UNIT CAPACITORS
+* cap_cmim 3.6 x 3.6 um, 20.0 fF, top plate on SUM
 xcu0  SUM BP0  cap_cmim w=3.6e-6 l=3.6e-6 m=1
 xcu1  SUM BP1  cap_cmim w=3.6e-6 l=3.6e-6 m=1
 xcu2  SUM BP2  cap_cmim w=3.6e-6 l=3.6e-6 m=1
@@ -62,17 +40,19 @@ xcu13 SUM BP13 cap_cmim w=3.6e-6 l=3.6e-6 m=1
 xcu14 SUM BP14 cap_cmim w=3.6e-6 l=3.6e-6 m=1
 xcu15 SUM BP15 cap_cmim w=3.6e-6 l=3.6e-6 m=1
 
-* precharge network: PHS PHSB PHB PHBB VCM SUM REF BP0..BP15 RWL0..RWL15
-* VDD VSS. RWL[i] also gates the row's hold PMOS there: a plate whose row is
-* not selected sits hard on VDD through the strobe.
+* PRECHARGE, HOLDS AND REF REPLICA
+* RWL[i] also gates the row's hold PMOS, so an unselected plate sits hard on
+* VDD through the strobe.
 xprech PHS PHSB PHB PHBB VCM SUM REF BP0 BP1 BP2 BP3 BP4 BP5 BP6 BP7 BP8 BP9
 + BP10 BP11 BP12 BP13 BP14 BP15 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8
 + RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 VDD VSS lirmac_prech
 
-* threshold array: TE0 TE1 TE2 TE3 TEH SUM VDD VSS
+* THRESHOLD ARRAY
 xthresh TE0 TE1 TE2 TE3 TEH SUM VDD VSS lirmac_thresh
 
-* estimated wire loads (basis in the header)
+* WIRE LOADS
+* Estimated at 0.1 fF/um on a 4.6 um row pitch. SUM's 15 fF has an equal dummy
+* on REF in lirmac_prech, so change both together.
 xcwsum SUM VSS cparasitic c=15f
 xcwbl  BL  VSS cparasitic c=8.4f
 xcwblb BLB VSS cparasitic c=8.4f

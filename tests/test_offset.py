@@ -140,3 +140,29 @@ def test_one_real_strobe_each_side_of_a_planted_offset(tmp_path, monkeypatch):
     c = cl.Comparator(str(tmp_path / 'header.spice'), str(tmp_path / 'cells.spice'), str(tmp_path), vos=10e-3)
     assert c.decide(-5e-3, 16) == 1
     assert c.decide(-15e-3, 16) == -1
+
+
+class _Planted(cl.Comparator):
+    """A comparator whose decisions come from a planted trip point."""
+
+    def __init__(self, trip):
+        self.trip = trip
+        self.count = 0
+
+    def decide(self, dv, code, test=0):
+        self.count += 1
+        return 1 if dv > self.trip else -1
+
+
+@pytest.mark.parametrize("trip", [2.1e-3, -2.7e-3, 9.3e-3, -21.4e-3])
+def test_offset_near_finds_a_trip_inside_or_outside_its_bracket(trip):
+    c = _Planted(trip)
+    got = c.offset_near(16, 0.0, 3e-3)
+    assert abs(got - trip) <= 5e-6
+
+
+def test_offset_near_saves_runs_when_the_bracket_holds():
+    narrow, wide = _Planted(1.1e-3), _Planted(1.1e-3)
+    narrow.offset_near(16, 0.0, 3e-3)
+    wide.offset(16)
+    assert narrow.count < wide.count

@@ -1,0 +1,111 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the requirements and the plan.
+Each finding below is a failing case that they worked through by hand. The test or run named
+beside it covers the fix. Results are in the README's table and in the block notes (``doc/notes``),
+each with the run and the view (schematic or extracted) that made it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R1
+     - The evaluate phase ended at the strobe. The threshold plates fell while the comparator
+       integrated, so about half of the N = T decisions came out wrong.
+     - high
+     - Plates and RWL are held until the decision. PHE falls after it, then PHB, PHS and CLKC.
+     - Column bench at every corner (0 errors). Kickback bench reads SUM - REF from the strobe
+       to the decision.
+   * - R2
+     - Unselected bottom plates floated, so the total capacitance followed N. INL reached 1.1 to
+       1.7 LSB and REF matched SUM only at N = 16.
+     - high
+     - A half-latch keeper on every plate, and a hold PMOS per plate gated by RWL[i].
+     - ``review_r2k`` (stack against keeper at sf, -40 C), inl bench with N set by IN and by W,
+       ``review_r2`` (W = 0x00FF, IN = 0xFFFF at ff and fs, 125 C), ``review_kickw0``.
+   * - R3
+     - Plates were released above VDD by the precharge switch's injection, 2 to 7 mV at
+       N = 16, T = 15.
+     - medium
+     - PHS opens first and PHB 0.2 ns later. The keeper and the hold PMOS bleed the injection.
+     - ``review_r3`` (precharge PMOS x1 and x3, tt).
+   * - R4
+     - REF did not copy SUM's coupling to the rails or its capacitance. A 10 mV VDD move cost
+       4.5 mV.
+     - high
+     - REF is built of 16 Cu on VDD and 15.5 Cu on VSS behind copies of SUM's plate drives,
+       with the same switches, input loads and a dummy of SUM's wire.
+     - ``review_r4`` (10 mV VDD step during evaluate, tt). Kickback bench (even part).
+   * - R5
+     - The trim unit was too small to build on the Di node, so the step came out 3 to 7 mV.
+     - high
+     - MOS-gate trim units (0.3/0.13 um NMOS) switched by their source and drain, bit k with
+       2^k units on each side, complementary.
+     - Offset at codes 0 to 31 (``offset.py codes``, tt), delay bench at codes 0, 15, 31.
+   * - R6
+     - The input pair's area did not fit the summing line. Its gate rise at the strobe
+       attenuated SUM - REF by 12 %.
+     - high
+     - Cu = 20 fF with a 12/0.5 um pair (6 um2).
+     - inl bench (gain at ss and sf, 1.0 V), kickback bench (attenuation at ff).
+   * - R7
+     - The half-step budget was over-committed. Cap mismatch sums over 31.5 units and zero
+       errors needs about 6 sigma of noise.
+     - medium
+     - Half unit sized by total capacitance (2.53 um square). Mismatch is its own budget line.
+     - ``review_r7`` (30 cap-mismatch seeds at ss). Noise bench.
+   * - R8
+     - The trim's walk over temperature was under-budgeted. An 8 mV raw offset reached 4.6 to
+       5.7 mV at 125 C.
+     - high
+     - Pedestal in TEST only. Walk budgeted at +45 % and -30 % of the trimmed amount. The offset
+       bench prints the trim weight at each point.
+     - ``make walk`` (planted +8 and -8 mV, twelve points, extracted core). Offset row.
+   * - R9
+     - The delay budget held one temperature. At 1.0 V the full-rail stages are slow hot.
+     - high
+     - Latch and Di' inverters sized at ss, 125 C, 1.0 V. Fallback at most 4 ns at ss, 125 C and
+       later than the slowest decision.
+     - Delay bench at ss, 1.0 V, -40 and 125 C (extracted). Column bench counts fallbacks.
+   * - R10
+     - The trim search decided each bit by one noisy decision, leaving 20 to 30 % of dies one or
+       two steps off.
+     - high
+     - Majority of 31 decisions a bit, a check of the codes either side, a saturation flag.
+     - Not built yet: the sequencer and its Icarus bench on the model (``signoff/pending``).
+   * - S1
+     - A fixed half-step pedestal could not centre the trim search, leaving up to 1.5 steps.
+     - medium
+     - The pedestal is switched in only in TEST, its sign set to centre the residual in use.
+     - ``make walk`` (residual with TEST off). Offset row.
+   * - P1
+     - Plates that moved late settled through the keepers alone: 2 to 19 mV left at the strobe
+       at ss, 1.0 V, 125 C with W = 0x00FF, IN 0xFF00 to 0xFFFF, THR 15 to 8.
+     - high
+     - IN and THR valid by CLK rise + 1.0 ns, and PHE no earlier than that at every corner.
+     - Not built yet: the pin contract without input latches (``signoff/pending``). The case
+       joins the crossings record with it.
+   * - P2
+     - The power saving of dropping the input latches was overstated. The logic without them
+       is 36.3 uW against a 35 uW target.
+     - medium
+     - Logic target 40 uW, total about 80 uW.
+     - Not built yet: power bench with inputs at CLK rise + 1.0 ns (``signoff/pending``).
+   * - P3
+     - The CI budget was already exceeded, about 200 CPU-minutes before extraction.
+     - high
+     - Column deck made faster, offset searches shortened, faults aimed at one row, CPU time
+       printed by CI.
+     - ``.ci/run`` prints wall and CPU totals.
+   * - P4
+     - The committed benches moved the plates during the decision once the input latches are
+       removed.
+     - medium
+     - Benches launch IN and THR at CLK rise + 1.0 ns.
+     - Not built yet: comes with the pin contract (``signoff/pending``).

@@ -58,8 +58,8 @@ Every figure is from a run of `signoff run signoff/lirmac.toml` or `signoff sim`
 schematic with estimated wire loads (kit `cparasitic`) and junction areas on every MOS; nothing is
 extracted yet (the comparator and trim are not drawn). Rows that are not met, and every part not
 built yet, are listed in `signoff/pending`, which CI prints. The design-review table is
-`docs/review.md`, the design failures met are in `docs/design-notes.md`, each block's own record
-of runs is in `docs/notes/`.
+`doc/review.md`, the design failures met are in `doc/design-notes.md`, each block's own record
+of runs is in `doc/notes/`.
 
 ## Set-up
 
@@ -86,4 +86,4 @@ design-review decks.
 | `benches/` | ngspice decks and command benches; `column.sp`, `power.sp` and `kickback.sp` are written by `benches/column_check.py`, which also judges the column run |
 | `signoff/` | `lirmac.toml` (kind models), `lirmac.limits.toml` (the locked copy), `pending` |
 | `tests/` | the project's own tests of its measurement code, with inputs in `tests/cases/` |
-| `docs/` | review table, design notes, block notes |
+| `doc/` | review table, design notes, block notes |

@@ -21,7 +21,7 @@ fs 1.32 V 125 C; VCM 0.7 V), single-threaded, fixed seeds.
   N / 0.5 um P per unit (equal to the read stack and the hold PMOS).
 - The figures below up to "Review runs" were made before the hold PMOS, the
   replica's plate devices and the neutralisers in the comparator; the
-  figures after them are in docs/notes/comp.md (kickback attempts 2 and 3).
+  figures after them are in doc/notes/comp.md (kickback attempts 2 and 3).
 - Cu = cap_cmim 3.6 x 3.6 um = 20.0 fF. SUM's wire estimate 15 fF.
 - Measured parasitic on SUM from the step: tt, 35.441 mV at 1.2 V with
   Cu = 20.02 fF gives Ctot = 677.7 fF, Cpar = 47 fF (allowance 84 fF);
@@ -96,3 +96,24 @@ Run with a scratch configuration listing these decks as [[bench]] entries
    write moved one cycle later.
 3. (bench) `.meas` lines of a netlist are not vectors inside the .control
    block after `run`; review_r2k measures inside the control block.
+
+## Estimated wire loads
+
+The schematic levels carry the kit's cparasitic as wire loads, at about 0.1 fF/um of metal with
+fringe and a row pitch of 4.6 um set by the unit capacitor.
+
+| net | run | load |
+|---|---|---|
+| SUM | over the 16 column and 16 threshold units, 2 x 16 x 4.6 um | 15 fF (REF has an equal dummy in lirmac_prech) |
+| BL, BLB | 16 x 4.6 um and 10 um to the write driver, Metal2 | 8.4 fF each |
+| WWL[i], RWL[i] | across the cell and capacitor (8 um) and 15 um from the control block | 2.3 fF each |
+| BP[i] | read stack to bottom plate to prech, 12 um | 1.2 fF |
+| SUM, REF at the macro | column foot to the input pair, 20 um | 2 fF each |
+| CLKC | control to comparator, 30 um | 3 fF |
+| OUTP, OUTN | comparator to control, 30 um | 3 fF each |
+| TE0..TE3, TEH | control to the threshold drivers, 20 um | 2 fF each |
+| TST | control to the trim's TEST switch, 40 um | 4 fF |
+| DIP, DIN | comparator to the trim beside it, 5 um | 0.5 fF each |
+
+The column sits between the control block on its left and the comparator at its foot, with the
+trim against the comparator.

@@ -2,8 +2,8 @@
 
 One entry a failure, newest last within each block. Every figure is from the schematic (xschem
 netlists with junction areas, estimated wire loads as kit `cparasitic`) in ngspice with the kit's
-models, and names its run. Longer run records are in `docs/notes/comp.md` (comparator and trim)
-and `docs/notes/column.md` (column, prech, thresh, inl and the review decks).
+models, and names its run. Longer run records are in `doc/notes/comp.md` (comparator and trim)
+and `doc/notes/column.md` (column, prech, thresh, inl and the review decks).
 
 ## Comparator and trim (lirmac_comp, lirmac_trim)
 
@@ -37,7 +37,7 @@ in only in TEST, with its sign chosen so that the search's one-sided residual of
 becomes -0.5..+0.5 step in use. Run: `offset.py trimmed --planted-mv 8`, nominal devices, trimmed
 at 1.2 V, 27 C: residual with TEST off +0.32 (tt, code 25), -0.33 (ss, 26), +0.40 mV (ff, 24); on
 the current comparator and trim -0.235 (tt, 25), +0.015 (ss, 27), -0.205 mV (ff, 24)
-(`signoff sim` of the offset bench with `--planted-mv 8`, docs/notes/comp.md).
+(`signoff sim` of the offset bench with `--planted-mv 8`, doc/notes/comp.md).
 
 **C6. Kickback on SUM - REF, attempt 1: 12.6 / 13.9 mV at ff, -40 / 125 C (row 1.5 mV).**
 Causes (kickback deck probes): the Miller pull of the Di split through the input pair's Cgd

@@ -1,0 +1,89 @@
+# Control logic (lirmac_ctrl)
+
+The control logic is built of the kit's standard cells (sg13g2_stdcell). A NOR latch, RUN, is set
+by CLK and cleared by DONE (a decision or the fallback). RUN and two copies of it, each one
+sg13g2_dlygate4sd3_1 (D) later, make every phase:
+
+| edge | what moves |
+|---|---|
+| CLK rises | input latches (IN, THR, TEST) close; RUN is set; PHS opens, PHB D + dB later, PHE 2 D later (RWL[i] = IN[i] & PHE, TE[k] = THR[k] & PHE, TEH = PHE) |
+| CLK falls | CLKC = !CLK & !PHS rises: the strobe. Nothing else moves |
+| decision | DOUT is taken by an SR latch straight from the comparator's outputs; DONE clears RUN; PHE falls at once, PHB D + dB later, PHS 2 D later, CLKC one gate after PHS, and the input latches open with it |
+
+dB is two buf_1 on PHB's path only, which moves PHB's edges away from the slower PHE path. DONE is
+released only when the comparator is back in reset (CLKC low, OUTP = OUTN = VDD). In TEST, PHE is
+held off, so the plates stay still and the shorted inputs stay at VCM. The write driver gives
+BL = WD and BLB = !WD while WE = 1, and holds both high otherwise.
+
+## Phase gaps
+
+The four steps PHS to PHB, PHB to PHE (rise), PHE to PHB, PHB to PHS (fall) and PHS to the fall of
+CLKC, in ns, lowest of the first five compute cycles of the power bench's sequence (schematic,
+the macro, a scratch deck that was not committed):
+
+| corner | PHS-PHB | PHB-PHE | PHE-PHB | PHB-PHS | PHS-CLKC |
+|---|---|---|---|---|---|
+| ff, 1.32 V, -40 C | 0.310 | 0.293 | 0.230 | 0.229 | 0.084 |
+| ss, 1.0 V, 125 C | 0.846 | 0.801 | 0.615 | 0.621 | 0.245 |
+| ss, 1.0 V, -40 C | 0.746 | 0.716 | 0.497 | 0.523 | 0.269 |
+
+The input latches' G falls at CLK rise + 0.17 ns (ff, 1.32 V, -40 C), + 0.44 ns (ss, 1.0 V,
+125 C) and + 0.47 ns (ss, 1.0 V, -40 C), before IN may move. With nand2_1, or a nor2_1 and inv_1
+in front, G fell 0.50 to 0.69 ns after CLK rise at ss, 1.0 V, so the latch clocks stay nand2_2.
+
+## Fallback
+
+The fallback is a chain of stacked gates with all inputs tied (nand4, nor4 alternating), each
+stage slow in the arming direction (four series devices) and fast in reset (four parallel). The
+first stage is also the input gate (CLKC & !decision). A decision, or CLKC falling, resets the
+chain through the fast edges faster than the arming edge moves on. A last dlygate4sd2_1 sets the
+time at the fast end. After a fallback CLKC stays high, so the flag holds RUN clear until CLKC
+falls. fbn falls after CLK fall (the same scratch deck, column loads lumped, no decision):
+
+| corner | fallback after CLK fall |
+|---|---|
+| ss, 1.0 V, 125 C | 3.52 ns |
+| ss, 1.0 V, -40 C | 3.83 ns |
+| ff, 1.32 V, -40 C | 1.23 ns |
+| tt, 1.2 V, 27 C | 1.84 ns |
+
+A decision at CLK fall + 1.6 ns (ss), + 1.0 ns (tt) or + 0.6 ns (ff) gave no fallback on the same
+deck. The comparator's delay at 1 mV is 1.43 ns at ss, 1.0 V, -40 C (delay bench, schematic).
+The column bench counts fallbacks at every corner of its CI run.
+
+## Power
+
+At 50 MHz and 1.2 V every femtofarad that switches each cycle costs 72 nW. The logic's own supply,
+split per cell with a 0 V source on each cell's VDD (schematic, tt, 1.2 V, 27 C, the macro on the
+power bench's sequence from 65 to 345 ns, 14 decisions), in uW:
+
+| part | second cut | this netlist |
+|---|---|---|
+| input latch clocks (o, on, three G/H NAND pairs) | 18.1 | 18.2 |
+| input latches (a22oi and inv, 21 bits, data) | 8.0 | 7.9 |
+| PHE (nand3 and buf_2 on phen) | 6.3 | 6.3 |
+| fallback chain with its input gate | 5.6 | 2.7 |
+| PHS drivers | 5.0 | 4.3 |
+| phase delays D1, D2 | 4.8 | 4.8 |
+| RWL gates, TE and TEH gates | 4.4, 1.1 | 4.4, 1.1 |
+| PHB path (dB, PHBB, PHB) | 4.3 | 4.0 |
+| CLKC, RUN, decision, DOUT | 2.5, 1.9, 2.1, 0.9 | 2.7, 2.2, 2.0, 0.9 |
+| total | 64.8 | 61.3 |
+
+The power bench (`signoff sim signoff/lirmac.toml power --corner tt`, schematic, 64 decisions)
+gave power_ctrl_uw 64.0 with this netlist against 67.5 (second cut) and 93.9 (first cut). The
+input latches and their clocks are the largest part. Removing them is a change of the pin contract
+(inputs launched by the host and valid from CLK rise + 1.0 ns).
+
+## Sizing notes
+
+- PHS and PHSB come from one NOR through buf_1 and inv_1, so their edges stay within one stage.
+  Size 2 took 0.6 uW more at tt for no gain in the gaps.
+- PHBB is a buf_1 (buf_2 took 0.4 uW more), driving 16 plate-precharge gates of 0.5 um and their
+  wire, about 18 fF.
+- phen is a buf_2: 21 RWL, TE and TEH gates of about 2.5 fF and about 60 um of wire over the rows
+  (10 fF estimated).
+- CLKC is a buf_2: the comparator's clocked gates (2.5 um) and about 30 um of wire, a 0.1 ns edge
+  like the comparator's own bench.
+- The write driver's inv_4 (2.96 um NMOS) pulls a bit line low well past a cell's pull-up at ss,
+  1.0 V.
