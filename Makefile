@@ -21,9 +21,9 @@ all: netlist
 
 netlist: $(NETLISTS)
 
-# The typed-out schematics (lirmac_bitcell.sch is hand-written).
+# The two array schematics are generated; the other three are drawn by hand.
 schematics:
-	for g in comp trim prech thresh; do $(PYTHON) tools/gen_$$g.py; done
+	for g in prech thresh; do $(PYTHON) tools/gen_$$g.py; done
 
 # xschem writes the top cell with its .subckt line commented out; the levels
 # above and the benches need it as a subcircuit, so those lines (with the

@@ -1,4 +1,4 @@
-"""The typed-out schematics equal what their generators write now."""
+"""The generated array schematics equal what their generators write now."""
 import os
 import subprocess
 import sys
@@ -6,7 +6,7 @@ import sys
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CELLS = ["comp", "trim", "prech", "thresh"]
+CELLS = ["prech", "thresh"]
 
 
 @pytest.mark.parametrize("cell", CELLS)
