@@ -303,40 +303,3 @@ T {CKF about 25 ps
 behind the tail (ff)} -860 445 0 0 0.2 0.2 {}
 T {weak 0.2 um pull-up:
 CKS ramps over 0.35 ns} -860 608 0 0 0.2 0.2 {}
-
-T {ESTIMATED WIRE LOADS} 160 860 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 200 940 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 360 940 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 520 940 0 0 {name=C3 model=cparasitic C=1f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 680 940 0 0 {name=C4 model=cparasitic C=1f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 840 940 0 0 {name=C5 model=cparasitic C=1f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 1000 940 0 0 {name=C6 model=cparasitic C=1f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 1160 940 0 0 {name=C7 model=cparasitic C=0.5f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 1320 940 0 0 {name=C8 model=cparasitic C=0.5f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 1480 940 0 0 {name=C9 model=cparasitic C=1f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 1640 940 0 0 {name=C10 model=cparasitic C=1f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 1800 940 0 0 {name=C11 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 200 910 0 0 {name=l32 lab=DIP}
-C {lab_pin.sym} 360 910 0 0 {name=l33 lab=DIN}
-C {lab_pin.sym} 520 910 0 0 {name=l34 lab=DIPB}
-C {lab_pin.sym} 680 910 0 0 {name=l35 lab=DINB}
-C {lab_pin.sym} 840 910 0 0 {name=l36 lab=OUTP}
-C {lab_pin.sym} 1000 910 0 0 {name=l37 lab=OUTN}
-C {lab_pin.sym} 1160 910 0 0 {name=l38 lab=SWP}
-C {lab_pin.sym} 1320 910 0 0 {name=l39 lab=SWN}
-C {lab_pin.sym} 1480 910 0 0 {name=l40 lab=TAIL}
-C {lab_pin.sym} 1640 910 0 0 {name=l41 lab=CKF}
-C {lab_pin.sym} 1800 910 0 0 {name=l42 lab=CKS}
-N 200 970 1880 970 {lab=VSS}
-C {lab_pin.sym} 1880 970 2 0 {name=l43 lab=VSS}
-T {40 um, M1/M2} 160 985 0 0 0.18 0.18 {}
-T {as C1} 330 985 0 0 0.18 0.18 {}
-T {20 um} 495 985 0 0 0.18 0.18 {}
-T {as C3} 650 985 0 0 0.18 0.18 {}
-T {20 um to the pin} 790 985 0 0 0.18 0.18 {}
-T {as C5} 970 985 0 0 0.18 0.18 {}
-T {10 um in the latch} 1100 985 0 0 0.18 0.18 {}
-T {as C7} 1290 985 0 0 0.18 0.18 {}
-T {20 um across the pair} 1420 985 0 0 0.18 0.18 {}
-T {20 um to two plates} 1590 985 0 0 0.18 0.18 {}
-T {as C10} 1770 985 0 0 0.18 0.18 {}
