@@ -316,20 +316,20 @@ C {lab_pin.sym} 380 1300 0 0 {name=l31 lab=VSS}
 N 240 1300 290 1300 {lab=XT}
 N 240 1300 240 1560 {lab=XT}
 N 240 1560 240 1820 {lab=XT}
-C {sg13g2_pr/sg13_lv_nmos.sym} -180 1560 0 0 {name=MSN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} -160 1560 0 0 {name=MSN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.34p ad=0.34p ps=2.68u pd=2.68u"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 180 1560 2 0 {name=MSP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.34p ad=0.34p ps=2.68u pd=2.68u"}
-N -160 1530 -160 1500 {lab=INP}
+N -140 1530 -140 1500 {lab=INP}
 N 160 1530 160 1500 {lab=INP}
-N -160 1500 160 1500 {lab=INP}
+N -140 1500 160 1500 {lab=INP}
 N 0 1500 0 1460 {lab=INP}
-N -160 1590 -160 1620 {lab=INN}
+N -140 1590 -140 1620 {lab=INN}
 N 160 1590 160 1620 {lab=INN}
-N -160 1620 160 1620 {lab=INN}
+N -140 1620 160 1620 {lab=INN}
 N 0 1620 0 1660 {lab=INN}
-N -160 1560 -60 1560 {lab=VSS}
-C {lab_pin.sym} -60 1560 2 0 {name=l32 lab=VSS}
+N -140 1560 -50 1560 {lab=VSS}
+C {lab_pin.sym} -50 1560 2 0 {name=l32 lab=VSS}
 N 160 1560 60 1560 {lab=VDD}
 C {lab_pin.sym} 60 1560 0 0 {name=l33 lab=VDD}
 N 240 1560 200 1560 {lab=XT}
@@ -337,7 +337,6 @@ C {sg13g2_pr/sg13_lv_pmos.sym} -160 1760 0 0 {name=MTP l=0.13u w=0.5u ng=1 m=1 m
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.17p ad=0.17p ps=1.68u pd=1.68u"}
 C {sg13g2_pr/sg13_lv_nmos.sym} -160 1880 0 0 {name=MTN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.102p ad=0.102p ps=1.28u pd=1.28u"}
-N -200 1560 -180 1560 {lab=TEST}
 N -180 1560 -180 1760 {lab=TEST}
 N -180 1760 -180 1880 {lab=TEST}
 N -260 1820 -180 1820 {lab=TEST}
