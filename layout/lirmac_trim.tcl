@@ -28,10 +28,10 @@ proc pin {name layer x y} {
 }
 
 # Poly contact with a Metal1 landing pad
-proc polycontact {x y} {
+proc polycontact {x y {m1 0.32}} {
     square poly $x $y 0.30
     square pc $x $y 0.16
-    square metal1 $x $y 0.32
+    if {$m1 > 0} { square metal1 $x $y $m1 }
 }
 
 # A pad size of 0 leaves the landing to the wire already there
@@ -68,6 +68,7 @@ set x0      3.00        ;# centre of the west dummy column
 set ybot    5.00        ;# bottom edge of stripe 4
 set ytop    [expr {$ybot + 3 * $stripe + $w}]
 set track   0.50        ;# channel track pitch
+set busgap  0.62        ;# island edge to DIP or DIN bus centre
 
 proc colx {c} { global x0 pitch; return [expr {$x0 + $c * $pitch}] }
 proc stripey {s} {
@@ -81,7 +82,7 @@ proc lower {i} { global ybot track; return [expr {$ybot - 1.05 - $i * $track}] }
 # bottom for DIN; the source-drain straps are joined at the far end so that
 # the riser to the channel crosses the other side's bus, never its own.
 proc unitcolumn {c stripes gate} {
-    global half sd w ytop ybot
+    global half sd w ytop ybot busgap
     set xc [colx $c]
     set ys {}
     foreach s $stripes { lappend ys [stripey $s] }
@@ -96,12 +97,12 @@ proc unitcolumn {c stripes gate} {
         rect metal1 [expr {$xc + $dx - 0.08}] [expr {$ylo - 0.13}] [expr {$xc + $dx + 0.08}] [expr {$yhi + 0.13}]
     }
     if {$gate eq "top"} {
-        rect poly [expr {$xc - 0.065}] [expr {$ylo - $w / 2 - 0.18}] [expr {$xc + 0.065}] [expr {$ytop + 0.32}]
-        polycontact $xc [expr {$ytop + 0.32}]
+        rect poly [expr {$xc - 0.065}] [expr {$ylo - $w / 2 - 0.18}] [expr {$xc + 0.065}] [expr {$ytop + $busgap}]
+        polycontact $xc [expr {$ytop + $busgap}] 0
         set yjoin $ylo
     } else {
-        rect poly [expr {$xc - 0.065}] [expr {$ybot - 0.32}] [expr {$xc + 0.065}] [expr {$yhi + $w / 2 + 0.18}]
-        polycontact $xc [expr {$ybot - 0.32}]
+        rect poly [expr {$xc - 0.065}] [expr {$ybot - $busgap}] [expr {$xc + 0.065}] [expr {$yhi + $w / 2 + 0.18}]
+        polycontact $xc [expr {$ybot - $busgap}] 0
         set yjoin $yhi
     }
     rect metal1 [expr {$xc - 0.335}] [expr {$yjoin - 0.13}] [expr {$xc + 0.335}] [expr {$yjoin + 0.13}]
@@ -158,8 +159,8 @@ foreach c {0 25} {
 # DIP and DIN buses, equal length
 set buswest [expr {[colx 1] - 0.3}]
 set buseast [expr {[colx 24] + 0.2}]
-hwire metal1 $buswest $buseast [expr {$ytop + 0.32}] 0.26
-hwire metal1 $buswest $buseast [expr {$ybot - 0.32}] 0.26
+hwire metal1 $buswest $buseast [expr {$ytop + $busgap}] 0.16
+hwire metal1 $buswest $buseast [expr {$ybot - $busgap}] 0.16
 
 # SUPPLY RAILS AND TIES
 set xlogic  30.0
@@ -282,8 +283,8 @@ via3 $xvdd [expr {$yvdd + 0.25}]
 rect metal4 [expr {$xvdd - 0.1}] [expr {[lower 5] - 0.15}] [expr {$xvdd + 0.1}] [expr {$yvdd + 0.4}]
 
 # PORTS
-pin DIP metal1 [expr {$buswest + 0.1}] [expr {$ytop + 0.32}]
-pin DIN metal1 [expr {$buswest + 0.1}] [expr {$ybot - 0.32}]
+pin DIP metal1 [expr {$buswest + 0.1}] [expr {$ytop + $busgap}]
+pin DIN metal1 [expr {$buswest + 0.1}] [expr {$ybot - $busgap}]
 pin INP metal1 [expr {$xs - 0.255}] 5.5
 pin INN metal1 [expr {$xs + 0.255}] 5.5
 pin VDD metal1 0.1 [expr {$yvdd + 0.25}]
