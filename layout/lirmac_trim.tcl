@@ -1,6 +1,3 @@
-# lirmac_trim: 5-bit capacitive offset trim on the comparator's Di nodes.
-# Run by Magic from the project root; writes build/layout/lirmac_trim.gds.
-
 drc off
 snap internal
 load lirmac_trim
@@ -56,9 +53,9 @@ proc via3 {x y} {
 proc stack12 {x y} { via1 $x $y; via2 $x $y }
 
 # GEOMETRY
-# Unit columns: every unit is a 0.3/0.13 finger on its own island. A column
-# holds up to four islands (stripes) under one vertical gate, so DIP and DIN
-# reach 4 units per contact and need little wire.
+# Every unit is a 0.3/0.13 finger on its own island. A column holds up to four
+# islands under one vertical gate, so DIP and DIN reach four units through one
+# contact and carry little wire.
 set pitch   1.02        ;# column pitch
 set stripe  0.51        ;# island pitch
 set w       0.30
@@ -125,13 +122,8 @@ proc hwire {layer x1 x2 y wd} {
 # TRIM ARRAY
 # Pairs of columns (DIP, DIN) from west to east; the order is point
 # symmetric about the array centre, so DIP and DIN see mirror images.
-set pairs {4 3 4 2 1 0 d 1 2 4 3 4}
-set upperTrack {4 0 3 1 2 2 1 3 0 4 d 5}
-set lowerTrack {4 0 3 1 2 2 1 3 0 4 d 5}
-array set upTrack $upperTrack
-array set loTrack $lowerTrack
-set west(P) {}
-set west(N) {}
+set pairs {4 3 4 2 1 0 d 1 2 4 3 4}       ;# d: dummy MDUM, then pedestal MPED
+array set slot {4 0 3 1 2 2 1 3 0 4 d 5}   ;# channel track of each pair's nets
 set c 1
 foreach bit $pairs {
     switch -- $bit {
@@ -140,12 +132,12 @@ foreach bit $pairs {
         default { set sp {1};     set sn {4} }
     }
     set y [unitcolumn $c $sp top]
-    riser $c $y [lower $loTrack($bit)]
-    lappend west(P$bit) $c
+    riser $c $y [lower $slot($bit)]
+    lappend columns(P$bit) $c
     incr c
     set y [unitcolumn $c $sn bottom]
-    riser $c $y [upper $upTrack($bit)]
-    lappend west(N$bit) $c
+    riser $c $y [upper $slot($bit)]
+    lappend columns(N$bit) $c
     incr c
 }
 
@@ -203,10 +195,8 @@ proc gatetap {xg y} {
     return $xp
 }
 
-set nsize {0 0.3 1 0.5 2 1.0 3 2.0 4 4.0}
-set yin {t 5.30 0 5.71 1 6.12 2 6.53 3 6.94 4 7.35}
-array set wn $nsize
-array set yinput $yin
+array set wn {0 0.3 1 0.5 2 1.0 3 2.0 4 4.0}
+array set yinput {t 5.30 0 5.71 1 6.12 2 6.53 3 6.94 4 7.35}
 set i 0
 foreach k {4 3 2 1 0} {
     set x1 [expr {$xlogic + 0.6 + $i * 1.2}]
@@ -253,13 +243,13 @@ rect metal1 [expr {$xs + 0.175}] 2.02 [expr {$xs + 0.335}] [expr {$yp0 + 0.98}]
 # CHANNELS
 # Upper: DIN-column nets and XT; lower: DIP-column nets, the dummy's VDD, TEST.
 foreach k {4 3 2 1 0} {
-    set xw [expr {[colx [lindex $west(N$k) 0]] - 0.15}]
-    set y [upper $upTrack($k)]
+    set xw [expr {[colx [lindex $columns(N$k) 0]] - 0.15}]
+    set y [upper $slot($k)]
     hwire metal3 $xw [expr {$drain2($k) + 0.15}] $y 0.2
     stack12 $drain2($k) $y
     pin XN$k metal3 [expr {$drain2($k) - 0.6}] $y
-    set xw [expr {[colx [lindex $west(P$k) 0]] - 0.15}]
-    set y [lower $loTrack($k)]
+    set xw [expr {[colx [lindex $columns(P$k) 0]] - 0.15}]
+    set y [lower $slot($k)]
     hwire metal3 $xw [expr {$drain1($k) + 0.15}] $y 0.2
     stack12 $drain1($k) $y
     pin XP$k metal3 [expr {$drain1($k) - 0.6}] $y
@@ -276,7 +266,7 @@ rect metal2 [expr {$xtest - 0.1}] [expr {[lower 6] - 0.19}] [expr {$xtest + 0.1}
 
 # The dummy's VDD runs east in the lower channel, then up to the rail on Metal4
 set xvdd [expr {$xlogic - 0.6}]
-hwire metal3 [expr {[colx [lindex $west(Pd) 0]] - 0.15}] [expr {$xvdd + 0.15}] [lower 5] 0.2
+hwire metal3 [expr {[colx [lindex $columns(Pd) 0]] - 0.15}] [expr {$xvdd + 0.15}] [lower 5] 0.2
 via3 $xvdd [lower 5]
 stack12 $xvdd [expr {$yvdd + 0.25}]
 via3 $xvdd [expr {$yvdd + 0.25}]
@@ -291,7 +281,6 @@ pin VDD metal1 0.1 [expr {$yvdd + 0.25}]
 pin VSS metal1 0.1 0.25
 
 # OUTPUT
-select top cell
 file mkdir build/layout
 gds write build/layout/lirmac_trim.gds
 save build/layout/lirmac_trim.mag
