@@ -1,9 +1,3 @@
-# lirmac build and test.
-#   make netlist   netlist the xschem leaf cells into build/xschem/
-#   make column    the main job: the whole column at the typical corner (signoff sim)
-#   make check     the project's own tests (measurement code), seconds
-#   make test      what CI runs: netlists, own tests, `signoff run` on every
-#                  configuration in signoff/, then the pending list
 SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
 XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -49,13 +43,13 @@ build/layout/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null || true
 	@test -s $@ || { echo "magic wrote no layout for $*"; tail -20 build/layout/$*.log; exit 1; }
 
-column: netlist
+column: netlist layout
 	signoff sim signoff/lirmac.toml column --corner tt
 
 check: netlist
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
+signoff: netlist layout
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 # The design-review decks (doc/notes/column.md records what they printed). R7's
@@ -84,7 +78,7 @@ pending:
 	@echo "== signoff/pending: what is not met or not built yet"; cat signoff/pending
 
 # The pending list is printed whatever the verdicts were; the status is kept.
-test: netlist
+test: netlist layout
 	@st=0; $(PYTHON) -m pytest -q tests || st=1; \
 	for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || st=1; done; \
 	$(MAKE) --no-print-directory pending; exit $$st

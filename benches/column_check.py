@@ -1,38 +1,4 @@
 #!/usr/bin/env python3
-"""The main-function sequence of the lirmac macro, its decks and its check.
-
-One module holds the sequence, so the decks that drive it and the check that
-judges it cannot drift apart:
-
-  python3 benches/column_check.py decks     writes benches/column.sp,
-                                            benches/power.sp and
-                                            benches/kickback.sp
-  python3 benches/column_check.py [LOG]     the column bench's post script:
-                                            reads run.log (default
-                                            $SIGNOFF_DIR/run.log) and prints
-                                            errors, margin_mv, fallbacks,
-                                            decisions
-
-The sequence (the plan, section 4; 20 ns slots, CLK 50 % duty):
-  a warm-up cycle; a mixed weight pattern written row by row; its one-hot
-  readback (IN = one row, T = 0, so DOUT = W[row]); the whole pattern
-  against T = N and N - 1; 0x00FF written and read at N = 8, 4, 0; all ones
-  written (eight rows a write slot); then 64 decisions back to back at 50 MS/s: every N in 0..16
-  against T = N and T = N - 1 (0 <= T <= 15), each one preceded by the
-  full-scale excursion of the other sign (N = 16, T = 0 before an expected
-  0; N = 0, T = 15 before an expected 1). Writes take their own slots with
-  CLK held low, so no decision is pending. IN and THR change at CLK fall +
-  0.1 ns for the next cycle: the input latches must hold them (R1).
-
-The deck echoes, for each judged cycle, one line
-  cyc K N T VREF VSUM DOUT_EARLY DOUT_LATE FB_MAX VDD
-VREF, VSUM at the strobe (the CLK pin's fall), DOUT at CLK fall + 2.5 ns (the
-valid time of the plan, section 2) and just before the next strobe, the
-fallback node's highest level in the cycle. The check expects DOUT = 1
-exactly when N >= T + 1; a wrong sample at either time, or a fallback, is an
-error. The margin is V(REF) - V(SUM) at the strobe, signed so that it is
-positive on the right side.
-"""
 import math
 import os
 import sys
@@ -235,6 +201,9 @@ def _head(title, slots, split, trim_pins=True):
          ".include $ROOT/spice/lirmac_ctrl.spice",
          ".include $ROOT/spice/lirmac_column.spice",
          ".include $ROOT/spice/lirmac.spice",
+         "",
+         "* KLU, because Sparse's refactoring took over half of a run at ss, -40 C.",
+         ".options klu",
          "",
          "* SUPPLIES",
          "* They rise from 0 in 50 ps steps, so the operating point is that of a",

@@ -1,17 +1,3 @@
-"""Shared measurement code of the comparator benches (offset, offset_raw, delay).
-
-One ngspice run is one strobe of lirmac_comp with its lirmac_trim: the
-comparator starts in reset (CLKC = 0, a defined state, so the operating point
-is the reset state), CLKC rises through 200 ohm with a 100 ps edge, and the
-run reports which output fell.  Every search (trim code, trip point) is done
-here in Python on those single decisions, with one mismatch draw held by the
-seed in the header: a run changes only .param values, never the device list,
-so every run of one sample draws the same devices.
-
-Sign conventions (the macro's):  decision +1 means OUTN fell (V(INP) > V(INN)
-as the comparator sees it), -1 means OUTP fell.  The offset is the input
-V(INP) - V(INN) at the trip point: the comparator decides +1 above it.
-"""
 import os
 import re
 import subprocess

@@ -1,13 +1,3 @@
-"""Clock-to-output delay of lirmac_comp with its lirmac_trim.
-
-At each trim code (0, 15, 31) the trip point is found first by bisection
-(it moves with the code), then one strobe at 1 mV above it and one at 1 mV
-below: the delay is CLKC's 50 % rise to the 50 % fall of the output that
-falls (OUTN above the trip, OUTP below).  Inputs VCM +- dv/2 through 500 ohm
-with 700 fF each (the column), CLKC through 200 ohm with a 100 ps edge, 10 fF
-and a kit-sized inverter input on each output (comp_lib.strobe_deck).
-Prints delay_ns (the worst) and each part; exits non-zero on any failed
-simulation or missing measure."""
 import os
 import sys
 import time

@@ -1,17 +1,4 @@
 lirmac inl: column transfer, SUM - REF before the strobe for N = 0..16 at T = 8
-* Schematic with estimated wire loads. SUM and REF are loaded by the real
-* comparator (INP = REF, INN = SUM) and its trim (mid code 16, TEST = 0),
-* clocked as in the macro. 34 cycles of 20 ns, in the plan's phase order:
-*   cycles  0..16  the IN set: all weights 1, RWL[i] on for i < N, N = cycle
-*   cycles 17..33  the W set: all RWL on, weights cleared one row a cycle
-*                  through the write port, N = 33 - cycle
-* Each cycle, from its CLK rise t_c = tc0 + 20 ns * c:
-*   +0.0 PHS opens, +0.3 PHB opens, +0.6 RWL / TE3 / TEH rise (T = 8),
-*   +9.9 SUM - REF measured, +10.0 strobe (CLKC), +11.0 RWL / TE fall,
-*   +11.3 PHB, +11.6 PHS closes, +12.0 CLKC falls; write window +13..+16.
-* Every pin through 200 ohm with 100 ps edges; VDD through 1 ohm; VCM from
-* {vcm} through 500 ohm. The values go to inl_data.txt in the run folder,
-* one line "set N volts" each; benches/inl_fit.py fits and prints.
 
 .include $ROOT/spice/lirmac_column.spice
 

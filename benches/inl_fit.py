@@ -1,26 +1,4 @@
 #!/usr/bin/env python3
-"""Column transfer of the inl bench: best-fit line, INL and gain.
-
-benches/inl.sp writes inl_data.txt in its run folder, one line per count:
-
-    in N VOLTS     the IN set (all weights 1, N rows selected by RWL)
-    w  N VOLTS     the W set (all RWL on, N weights 1)
-
-VOLTS is V(SUM) - V(REF) just before the strobe, N = 0..16, threshold T = 8,
-so the ideal is (T + 0.5 - N) * step. For each set a least-squares line is
-fitted over the 17 counts; its INL is the largest distance from the line in
-LSB of the fitted step. Printed, as `name = value`:
-
-    inl_lsb          worst INL of the two sets (the inl row)
-    gain_mv          smaller fitted step of the two sets, mV
-    gain_in_mv, gain_w_mv           each set's fitted step, mV
-    step01_in_mv, step01_w_mv, step1516_in_mv, step1516_w_mv   end steps, mV
-    gain_match_pct   largest |W / IN - 1| of the end steps N 0->1 and 15->16
-    mid_mv           the fitted line at N = T + 0.5, worst of the sets, mV
-
-Usage: python3 benches/inl_fit.py [FILE]   (default $SIGNOFF_DIR/inl_data.txt)
-Exits non-zero on a missing, short, duplicated or garbled file.
-"""
 import math
 import os
 import sys

@@ -1,16 +1,4 @@
 lirmac_comp input-referred noise, an estimate from .noise
-* The comparator integrates its input pair's drain current on the Di nodes
-* from the strobe until the Di' inverters trip (t_int); an integrator over
-* t_int has a noise bandwidth of 1 / (2 t_int).  So:
-*  1. copy A (comparator + trim at mid code 16) runs one strobe at the trip:
-*     t_int = CLKC 50 % to DIP' 50 %, and the Di voltage there;
-*  2. copy B is frozen at the integration point: CLKC high (tail on, Di
-*     precharge off), DIP and DIN held at the mean of VDD and that Di voltage
-*     by sources whose currents are read out (1 kV/A) as the output;
-*  3. .noise from copy B's INP, integrated from 1 kHz to 1 / (2 t_int).
-* The Di' inverters' and latch's own noise (divided by the gain before them)
-* and the column's kT/C on SUM and REF are not in this figure.
-* ngspice's devices are silent in transient: this is an estimate from .noise.
 VS VDDS 0 {vdd}
 * half VDD, a reference level for the measures only
 VHALF HALF 0 {vdd/2}

@@ -1,22 +1,3 @@
-"""Offset of lirmac_comp with its lirmac_trim, on one mismatch sample.
-
-    python3 benches/offset.py trimmed [--planted-mv X]
-        the 5-bit trim search in TEST at 1.2 V and 27 C (the die's own process
-        corner, this sample), then with TEST off and that code the offset by
-        bisection at the run's supply and temperature, and the trim weight
-        there (offset at code + 1 less offset at code; code - 1 at code 31).
-    python3 benches/offset.py raw
-        the signed offset at mid code 16 (10000: the MSB alone), TEST off.
-    python3 benches/offset.py codes
-        the offset at every code, TEST off (the trim's transfer; not a row).
-
-Every run is one ngspice strobe built from $SIGNOFF_HEADER and
-$SIGNOFF_NETLIST with only .temp and vdd changed, so all runs of one
-invocation draw the same devices (the header's seed); the offset at 1.2 V,
-27 C is measured in both phases and printed with their difference.
---planted-mv adds a bench-only source of X mV in series with the
-comparator's INP, after the TEST short, so the search sees it.
-Exits non-zero on any failed simulation or missing result."""
 import argparse
 import os
 import sys

@@ -1,25 +1,4 @@
 lirmac review: strobe kickback with selected plates whose weight is 0
-* The hold PMOS in prech ties a plate to VDD only while its row is not
-* selected (RWL[i] = 0). A selected row whose cell stores 0 (IN = 1, W = 0)
-* is held by the keeper alone (about 38 kohm near VDD). This deck sets the
-* same count, N = 8, both ways and reads the strobe's kick on SUM - REF:
-*   float  W = 0x00FF, IN = 0xFFFF: rows 8..15 selected with weight 0, on
-*          the keeper through the strobe (cycles 1 and 2: T = 7 and T = 8)
-*   held   W = 0xFFFF, IN = 0x00FF: rows 8..15 not selected, on the hold
-*          PMOS (cycles 6 and 7: T = 7 and T = 8)
-* Cycles 0 and 5 follow a write slot and are not read. For each read cycle:
-* d0 = V(REF) - V(SUM) at the strobe (CLKC's source rises), and the largest
-* |V(REF) - V(SUM) - d0| from the strobe to the decision (|OUTP - OUTN|
-* rising through VDD/2), as the kickback bench reads it. Figures:
-*   kick_float_mv  worst excursion of the float cycles
-*   kick_held_mv   worst excursion of the held cycles
-*   d0_float_mv, d0_held_mv  d0 of the T = 8 cycle (-0.5 step; N = T)
-* A cycle with no decision in 9.5 ns gives no figure (the run fails).
-* Real lirmac_comp and lirmac_trim on SUM/REF (trim code 16, TEST = 0).
-* Pins through 200 ohm with 100 ps edges (the eight RWL of a group share one
-* source through 25 ohm, eight 200 ohm in parallel), VDD through 1 ohm, VCM
-* through 500 ohm. Phases as review_r2: PHS opens at the cycle start, PHB
-* 0.3 ns later, RWL and TE 0.6 ns after the start, strobe at 10 ns.
 
 .include $ROOT/spice/lirmac_column.spice
 .param tc0=20n per=20n tr=100p tev=0.6n tewid=10.3n

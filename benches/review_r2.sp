@@ -1,16 +1,4 @@
 lirmac review R2: unselected plates held at VDD, W = 0x00FF, IN = 0xFFFF, T = 8
-* Rows 0..7 store 1, rows 8..15 store 0 (written through the write port),
-* every RWL on for three cycles: plates 8..15 are unselected with their read
-* stack's upper device on, the leaky case at ff and fs, 125 C. The first
-* cycle follows the writes (the stack's middle node starts at 0: the largest
-* charge-sharing dip). Figures:
-*   r2_droop_mv        VDD - V(BP[i]) at the strobe, worst of rows 8..15
-*                      and the three cycles (the plan: within 5 mV)
-*   r2_droop_settle_mv the same, worst from 4 ns after the plates move
-*                      to the strobe
-*   r2_sum_ref_mv      SUM - REF before the last strobe (N = 8, T = 8:
-*                      +0.5 step)
-* Pins through 200 ohm with 100 ps edges, VDD through 1 ohm, VCM through 500.
 
 .include $ROOT/spice/lirmac_column.spice
 .param tc0=20n per=20n tr=100p tev=0.6n tewid=10.3n

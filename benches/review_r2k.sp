@@ -1,11 +1,4 @@
 lirmac review R2: the read stack against the BP keeper (DC)
-* One bit cell storing Q = 1 (held by its own write port: WWL = BL = VDD,
-* BLB = 0) with RWL on, and the precharge network with PHB off, share one
-* forced plate voltage BPX swept from 0 to VDD. i(vstk) is the read stack's
-* pull-down, -i(vkp) the keeper's pull-up (its gate from the real inverter
-* of BP). The plan asks the stack to win at least 4:1 at sf, -40 C, 1.0 V.
-* Figures: r2k_istack_ua (stack at BPX = VDD/2), r2k_ikeep_max_ua (the
-* keeper's largest current anywhere on the sweep), r2k_ratio = their ratio.
 
 vsup VDD 0 {vdd}
 vbp  BPX 0 {vdd}

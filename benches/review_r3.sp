@@ -1,19 +1,4 @@
 lirmac review R3: plate release, SUM - REF at the ends of the range, precharge PMOS x1 and x3
-* The column is drawn out here (its cells, capacitors, prech, thresh and the
-* same wire loads as spice/lirmac_column.spice) so that a second and third
-* plate-precharge PMOS (0.5/0.13 um, as in lirmac_prech) can join each BP:
-* their gates (PHBBX) sit at VDD for cycles 0..3 and follow PHBB from the
-* precharge before cycle 4, so cycles 4..7 repeat 0..3 with the precharge
-* PMOS three times as wide. All weights 1 (written at 2..5 ns).
-*   cycle 0 and 4: N = 16, T = 15  ideal SUM - REF = -0.5 step
-*   cycle 1 and 5: N = 15, T = 15                   +0.5 step
-*   cycle 2 and 6: N = 1,  T = 0                    -0.5 step
-*   cycle 3 and 7: N = 0,  T = 0                    +0.5 step
-* Figures: r3_step_mv (the step from the two pairs), r3_dev_mv and r3w_dev_mv
-* (largest |SUM - REF -+ 0.5 step|, normal and wide PMOS; the plan: 0.3 mV),
-* r3_shift_mv (largest change of SUM - REF with the wide PMOS; < 0.2 mV).
-* Pins through 200 ohm (a shared net of k rows through 200/k ohm), 100 ps
-* edges; VDD through 1 ohm; VCM through 500 ohm.
 
 .param tc0=20n per=20n tr=100p tev=0.6n tewid=10.3n
 

@@ -1,14 +1,4 @@
 lirmac review R4: a 10 mV VDD step during evaluate, SUM - REF before the strobe
-* All weights 1 (written at 2..5 ns). Six cycles in pairs, the second of each
-* pair with VDD stepped up 10 mV at 5.0 ns after CLK rise (4.4 ns after the
-* plates move, 4.9 ns before the strobe; it returns in the precharge):
-*   cycles 0, 1: N = 8,  T = 8   (at threshold: 16 Cu on VDD, 15.5 on VSS)
-*   cycles 2, 3: N = 0,  T = 0   (16.5 Cu on VDD)
-*   cycles 4, 5: N = 16, T = 15  (15.5 Cu on VDD)
-* Figures: r4_shift_mv = largest |SUM - REF with the step - without| (the
-* plan: < 0.3 mV), and r4_shift_thr_mv at N = 8, T = 8 alone.
-* Pins through 200 ohm (k rows on one net through 200/k), 100 ps edges;
-* VDD through 1 ohm, VCM through 500 ohm.
 
 .include $ROOT/spice/lirmac_column.spice
 .param tc0=20n per=20n tr=100p tev=0.6n tewid=10.3n

@@ -1,12 +1,4 @@
 lirmac review R7: SUM - REF at threshold under capacitor (and device) mismatch
-* Run with samples (signoff sim ... review_r7 --corner ss --samples N): each
-* sample draws the kit's mismatch of every cap_cmim and MOS. All weights 1;
-* T = 15; cycle 0: N = 16 (ideal -0.5 step), cycle 1: N = 15 (+0.5 step).
-* Figures: r7_mid_mv = the pair's mean, SUM - REF at threshold (its sigma
-* over the samples is the line of the half-step budget; the plan expects
-* about 0.4 mV at ss, 1.0 V), r7_step_mv = the pair's difference.
-* Pins through 200 ohm (k rows on one net through 200/k), 100 ps edges;
-* VDD through 1 ohm, VCM through 500 ohm.
 
 .include $ROOT/spice/lirmac_column.spice
 .param tc0=20n per=20n tr=100p tev=0.6n tewid=10.3n

@@ -98,7 +98,7 @@ continuation lines too.
 **L1. PHE fell only 0.16 ns before PHB closed** (>= 0.2 ns asked, the plan, section 4), on the
 stand-alone logic bench at tt. Cause: PHE went through and3 + buf_4 after RUN fell while PHB closed
 one delay after RUN through one NOR. Fix: PHB's edges taken from a later tap than PHE's (first
-cut: four taps; now two taps and two buffers on PHB's path alone, see the cell's header).
+cut: four taps; now two taps and two buffers on PHB's path alone, see doc/notes/ctrl.md).
 
 **L2. The fallback fired after every decision.** Cause: the fallback was CLKC and CLKC delayed; a
 decision cleared RUN but CLKC falls later, so the pulse already in the chain arrived while CLKC
@@ -130,7 +130,7 @@ chain of stacked nand4/nor4 gates that a decision stops within a stage or two (5
 smaller PHS and PHBB drivers: 64.0 uW (power_uw 105.7, with the 2 um hold PMOS; in the CI run
 with the 0.5 um hold, 62.4 uW and power_uw 103.1). All runs
 `signoff sim signoff/lirmac.toml power --corner tt`, schematic. A per-cell split of the logic's
-supply (the header of spice/lirmac_ctrl.spice) leaves 18 uW in the input latches' clocks (42
+supply (doc/notes/ctrl.md) leaves 18 uW in the input latches' clocks (42
 clock pins, sized for the 0.5 ns hold at ss), 8 uW in the latches, 6 uW on PHE's net (21 gate
 inputs): resizing cannot reach the plan's 15 uW; a cheaper latch or RWL-gating architecture is
 needed. Failures on the way: latch-clock NANDs of size 1 let G fall 0.50 to 0.69 ns after CLK rise
