@@ -77,21 +77,6 @@ MIMS = [
     ("CCN2", "INN", "CKS", 2.9, "as CCP2"),
 ]
 
-# (name, net, fF, estimate)
-WIRES = [
-    ("C1", "DIP", 2, "wire: about 40 um of Metal1/2 at 0.05 fF/um (input drain, trim cell, inverter gates)"),
-    ("C2", "DIN", 2, "wire: as C1"),
-    ("C3", "DIPB", 1, "wire: about 20 um at 0.05 fF/um (inverter to latch gates)"),
-    ("C4", "DINB", 1, "wire: as C3"),
-    ("C5", "OUTP", 1, "wire: about 20 um to the output pin"),
-    ("C6", "OUTN", 1, "wire: as C5"),
-    ("C7", "SWP", 0.5, "wire: about 10 um inside the latch"),
-    ("C8", "SWN", 0.5, "wire: as C7"),
-    ("C9", "TAIL", 1, "wire: about 20 um across the input pair"),
-    ("C10", "CKF", 1, "wire: about 20 um, inverter to the two MIM plates"),
-    ("C11", "CKS", 1, "wire: as C10"),
-]
-
 PORTS = [("ipin", "CLKC"), ("ipin", "INP"), ("ipin", "INN"), ("iopin", "DIP"), ("iopin", "DIN"),
          ("opin", "OUTP"), ("opin", "OUTN"), ("iopin", "VDD"), ("iopin", "VSS")]
 
@@ -101,7 +86,7 @@ HEADER = (
     "DIP prime rises first and its tail (M12) pulls OUTN down: OUTN falls when V(INP) > V(INN), OUTP when V(INP) < V(INN).\n"
     "Added to the paper's circuit against kickback: neutralisers MXP/MXN and compensation MIMs CCP1..CCN2 driven by local clock copies CKF, CKS.\n"
     "Schematic figures (signoff run): kickback 1.95 mV at ff -40 C, 1.87 mV at 125 C (row 1.5 mV, not met; attenuation 1.8 to 3.0 %); delay 1.43 ns at ss 1.0 V -40 C, 1.26 ns at 125 C.\n"
-    "Junction areas: W x 0.34 um a strip, inner finger strips counted like end strips (an over-estimate).  Wire loads: cparasitic, estimated per net.")
+    "Junction areas: W x 0.34 um a strip, inner finger strips counted like end strips (an over-estimate).  Wire loads come from the extracted layout.")
 
 
 def main(path):
@@ -116,11 +101,6 @@ def main(path):
         i = len(DEVICES) + j
         x, y = (i % 6) * 420, (i // 6) * 260
         s.cmim(name, x, y, plus=plus, minus=minus, w=side, l=side)
-        s.text(why, x + 60, y + 40, size=0.18)
-    for j, (name, net, c_ff, why) in enumerate(WIRES):
-        i = len(DEVICES) + len(MIMS) + j
-        x, y = (i % 6) * 420, (i // 6) * 260
-        s.cpar(name, x, y, plus=net, minus="VSS", c_ff=c_ff)
         s.text(why, x + 60, y + 40, size=0.18)
     s.write(path)
 
