@@ -1,0 +1,354 @@
+# lirmac_comp: run by Magic from the project root, writes build/layout/lirmac_comp.gds
+drc off
+load lirmac_comp -quiet
+box 0 0 0 0
+
+# DRAWING HELPERS
+proc g {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+    paint $layer
+}
+
+# Cuts are painted last, so that no metal painted later can cover them.
+set cuts {}
+proc cut {layer x1 y1 x2 y2} { lappend ::cuts [list $layer $x1 $y1 $x2 $y2] }
+
+proc via {n x y} {
+    set lo [lindex {m1 m2 m3 m4} [expr {$n - 1}]]
+    set hi [lindex {m2 m3 m4 m5} [expr {$n - 1}]]
+    set h [expr {$n >= 3 ? 0.2 : 0.15}]
+    rect $lo [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    rect $hi [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    cut via$n [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# Metal2 tracks: every hookup adds its x to the span of (net, y).
+proc span {net y x} {
+    set k [list $net $y]
+    if {[info exists ::spans($k)]} {
+        lassign $::spans($k) a b
+        set ::spans($k) [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+    } else {
+        set ::spans($k) [list $x $x]
+    }
+}
+
+set swap {DIP DIN DIN DIP DIPB DINB DINB DIPB OUTP OUTN OUTN OUTP SWP SWN SWN SWP INP INN INN INP}
+proc other {net} { return [expr {[dict exists $::swap $net] ? [dict get $::swap $net] : $net}] }
+
+# Metal3 vertical with a via2 on each track it joins (ends only extend it);
+# vert2 takes the tracks from channel dicts and adds the mirror image.
+proc vert {net x ys {ends {}}} {
+    set lo [tcl::mathfunc::min {*}$ys {*}$ends]
+    set hi [tcl::mathfunc::max {*}$ys {*}$ends]
+    rect m3 [expr {$x - 0.15}] [expr {$lo - 0.15}] [expr {$x + 0.15}] [expr {$hi + 0.15}]
+    foreach y $ys { via 2 $x $y ; span $net $y $x }
+}
+proc vert2 {net x chans {ends {}}} {
+    foreach n [list $net [other $net]] sx [list $x [expr {-$x}]] {
+        set ys {}
+        foreach d $chans { lappend ys [dict get $d $n] }
+        vert $n $sx $ys $ends
+    }
+}
+
+# TRANSISTOR ROW
+# seq lists strip, gate, strip, ... nets; the gates take their contacts up (gdir u)
+# or down (d) at the pad level ypad. Below 0.3 um the strips widen into dogbones.
+proc island {name type x0 y0 w l seq gdir ypad} {
+    set narrow [expr {$w < 0.3}]
+    set g2c [expr {$narrow ? 0.14 : 0.11}]
+    set edge [expr {0.23 + $g2c}]
+    set inner [expr {2 * $g2c + 0.16}]
+    set n [expr {([llength $seq] - 1) / 2}]
+    set x1 [expr {$x0 + 2 * $edge + $n * $l + ($n - 1) * $inner}]
+    set diff [expr {$type eq "n" ? "ndiff" : "pdiff"}]
+    set dc [expr {$type eq "n" ? "ndc" : "pdc"}]
+    rect $diff $x0 $y0 $x1 [expr {$y0 + $w}]
+    set ::strips($name) {}
+    set ::gates($name) {}
+    for {set i 0} {$i <= $n} {incr i} {
+        set cx [expr {$x0 + $edge - $g2c - 0.08 + $i * ($l + $inner)}]
+        if {$narrow} {
+            set yc [expr {$y0 + $w / 2.0}]
+            rect $diff [expr {$cx - 0.15}] [expr {$yc - 0.15}] [expr {$cx + 0.15}] [expr {$yc + 0.15}]
+            set c1 [expr {$yc - 0.08}] ; set c2 [expr {$yc + 0.08}]
+        } else {
+            set c1 [expr {$y0 + 0.07}] ; set c2 [expr {$y0 + $w - 0.07}]
+        }
+        rect m1 [expr {$cx - 0.08}] [expr {$c1 - 0.05}] [expr {$cx + 0.08}] [expr {$c2 + 0.05}]
+        cut $dc [expr {$cx - 0.08}] $c1 [expr {$cx + 0.08}] $c2
+        lappend ::strips($name) [list [lindex $seq [expr {2 * $i}]] $cx [expr {$c1 - 0.05}] [expr {$c2 + 0.05}]]
+    }
+    for {set i 0} {$i < $n} {incr i} {
+        set gl [expr {$x0 + $edge + $i * ($l + $inner)}]
+        set gc [expr {$gl + $l / 2.0}]
+        set hp [expr {max($l, 0.3) / 2.0}]
+        if {$gdir eq "u"} { set p1 $ypad ; set p2 [expr {$ypad + 0.3}] } else { set p1 [expr {$ypad - 0.3}] ; set p2 $ypad }
+        rect poly $gl [expr {min($y0 - 0.18, $p1)}] [expr {$gl + $l}] [expr {max($y0 + $w + 0.18, $p2)}]
+        rect poly [expr {$gc - $hp}] $p1 [expr {$gc + $hp}] $p2
+        rect m1 [expr {$gc - 0.15}] $p1 [expr {$gc + 0.15}] $p2
+        cut pc [expr {$gc - 0.08}] [expr {$p1 + 0.07}] [expr {$gc + 0.08}] [expr {$p2 - 0.07}]
+        lappend ::gates($name) [list [lindex $seq [expr {2 * $i + 1}]] $gc $p1 $p2]
+    }
+    return $x1
+}
+
+# Left island at x0 and its mirror image, nets swapped, on the right.
+proc island2 {name type x0 y0 w l seq gdir ypad} {
+    set x1 [island ${name}L $type $x0 $y0 $w $l $seq $gdir $ypad]
+    set mseq {}
+    foreach net [lreverse $seq] { lappend mseq [other $net] }
+    island ${name}R $type [expr {-$x1}] $y0 $w $l $mseq $gdir $ypad
+}
+
+# Metal1 from each strip or gate pad whose net has a track to that track, and a via1.
+proc hook {what name tracks} {
+    foreach item [set ::${what}($name)] {
+        lassign $item net x a b
+        if {![dict exists $tracks $net]} continue
+        lassign [dict get $tracks $net] y kind
+        if {$y < $a} { rect m1 [expr {$x - 0.08}] $y [expr {$x + 0.08}] $a } else { rect m1 [expr {$x - 0.08}] $b [expr {$x + 0.08}] $y }
+        if {$kind ne "rail"} { via 1 $x $y ; span $net $y $x }
+    }
+}
+proc hook2 {what name tracks} { hook $what ${name}L $tracks ; hook $what ${name}R $tracks }
+
+# Strips taken up in metal3 from a via1/via2 stair inside the diffusion.
+proc hook3 {name tracks} {
+    foreach item $::strips($name) {
+        lassign $item net x a b
+        if {![dict exists $tracks $net]} continue
+        set ym [expr {($a + $b) / 2.0}]
+        rect m2 [expr {$x - 0.15}] [expr {$ym - 0.15}] [expr {$x + 0.15}] [expr {$ym + 0.6}]
+        via 1 $x $ym
+        via 2 $x [expr {$ym + 0.45}]
+        vert $net $x [dict get $tracks $net] [expr {$ym + 0.45}]
+    }
+}
+
+# Dummy gate tied to the strip beside it.
+proc tie {name gi si} {
+    lassign [lindex $::gates($name) $gi] net gx p1 p2
+    lassign [lindex $::strips($name) $si] net sx a b
+    if {$p1 > $b} { rect m1 [expr {$sx - 0.08}] $b [expr {$sx + 0.08}] $p2 } else { rect m1 [expr {$sx - 0.08}] $p1 [expr {$sx + 0.08}] $a }
+    rect m1 [expr {min($sx, $gx) - 0.08}] $p1 [expr {max($sx, $gx) + 0.08}] $p2
+}
+
+# Tap rail: tap diffusion and contacts, metal1, via1 row, metal2.
+proc rail {x1 x2 y tap} {
+    rect $tap $x1 $y $x2 [expr {$y + 0.3}]
+    rect m1 $x1 $y $x2 [expr {$y + 0.8}]
+    rect m2 $x1 [expr {$y + 0.35}] $x2 [expr {$y + 0.75}]
+    cut [string map {sd sc} $tap] [expr {$x1 + 0.07}] [expr {$y + 0.07}] [expr {$x2 - 0.07}] [expr {$y + 0.23}]
+    cut via1 [expr {$x1 + 0.1}] [expr {$y + 0.45}] [expr {$x2 - 0.1}] [expr {$y + 0.65}]
+}
+
+# MiM cap: top plate on TopMetal1 through Vmim, bottom plate on Metal5 0.6 um around.
+proc mim {x1 y1 side} {
+    set x2 [expr {$x1 + $side}] ; set y2 [expr {$y1 + $side}]
+    set s [expr {$side > 2 ? 0.2 : 0.03}]
+    rect m5 [expr {$x1 - 0.6}] [expr {$y1 - 0.6}] [expr {$x2 + 0.6}] [expr {$y2 + 0.6}]
+    rect mimcap $x1 $y1 $x2 $y2
+    rect mimcc [expr {$x1 + $s}] [expr {$y1 + $s}] [expr {$x2 - $s}] [expr {$y2 - $s}]
+    set cx [expr {($x1 + $x2) / 2.0}] ; set cy [expr {($y1 + $y2) / 2.0}]
+    set h [expr {max($side / 2.0 - $s, 0.82)}]
+    rect m6 [expr {$cx - $h}] [expr {$cy - $h}] [expr {$cx + $h}] [expr {$cy + $h}]
+}
+
+set pitch 0.52
+proc tracks {y0 nets} {
+    set d {}
+    set y $y0
+    foreach net $nets {
+        foreach m $net { dict set d $m $y }
+        set y [expr {$y + $::pitch}]
+    }
+    return $d
+}
+
+# FLOORPLAN (bottom to top)
+set xr 8.2
+set yr1 0.0
+set kp [tracks 1.2 {CKFB CKF CKSB CKS}]
+set yp 3.3
+set kg [tracks 6.25 {CLKC CKFB CKSB}]
+set yn 8.2
+set kn [tracks 9.6 {TAIL CKFB CKF CKSB CKS}]
+set yr7 12.05
+set gb [dict create INN 13.25 INP 13.77]
+set gb1 [dict create INN 14.29 INP 14.29]
+set yb 15.2
+set tb 18.6
+set cc [tracks 19.12 {DIN DIP TAIL}]
+set ya 20.6
+set ga [dict create INP 24.55 INN 24.55]
+set qq [dict create DIN 25.07 DIP 25.07]
+set yx 25.5
+set gx [dict create INP 27.45 INN 27.45]
+set ln [tracks 27.97 {VSS {SWN SWP} OUTP OUTN {DIPB DINB}}]
+set yl 30.45
+set lgn [tracks 33.4 {{DIP DIN} {DIPB DINB}}]
+set lgn_out [dict create OUTP 34.44 OUTN 34.44]
+set lgp [tracks 34.96 {{OUTP OUTN} {DIPB DINB} {DIP DIN} CLKC}]
+set yq 37.45
+set lp [tracks 38.85 {{DIP DIN} {DIPB DINB} {SWN SWP} {OUTN OUTP}}]
+set yr19 40.8
+set r1 [dict create VDD [expr {$yr1 + 0.55}]]
+set r7 [dict create VSS [expr {$yr7 + 0.55}]]
+set r19 [dict create VDD [expr {$yr19 + 0.55}]]
+
+# WELLS AND TAPS
+rect nwell [expr {-$xr - 0.3}] -0.4 [expr {$xr + 0.3}] 5.7
+rect nwell [expr {-$xr - 0.3}] 37.0 [expr {$xr + 0.3}] 42.0
+rail -$xr $xr $yr1 nsd
+rail -$xr $xr $yr7 psd
+rail -$xr $xr $yr19 nsd
+foreach s {-1 1} {
+    set x [expr {$s * 4.75}]
+    rect psd [expr {$x - 0.45}] $yl [expr {$x + 0.45}] [expr {$yl + 0.9}]
+    rect m1 [expr {$x - 0.45}] $yl [expr {$x + 0.45}] [expr {$yl + 0.9}]
+    cut psc [expr {$x - 0.38}] [expr {$yl + 0.07}] [expr {$x + 0.38}] [expr {$yl + 0.83}]
+    rect m1 [expr {$x - 0.08}] [dict get $ln VSS] [expr {$x + 0.08}] $yl
+    via 1 $x [dict get $ln VSS]
+    span VSS [dict get $ln VSS] $x
+}
+
+# CLOCK COPIES AND TAIL
+# Each inverter has its pMOS under its nMOS on one gate column.
+set vdd1 [list [expr {$yr1 + 0.8}] rail]
+set vss7 [list $yr7 rail]
+foreach {p n gxc out in w_p w_n} {
+    MK1P MK1N -3.0 CKFB CLKC 1 0.5
+    MK2P MK2N -1.8 CKF CKFB 2 1
+    MK3P MK3N 1.8 CKSB CLKC 0.5 0.3
+    MK4P MK4N 3.0 CKS CKSB 0.2 0.5
+} {
+    set e [expr {$w_p < 0.3 ? 0.435 : 0.405}]
+    island $p p [expr {$gxc - $e}] $yp $w_p 0.13 [list $out $in VDD] u 5.55
+    island $n n [expr {$gxc - 0.405}] $yn $w_n 0.13 [list $out $in VSS] d 7.95
+    hook strips $p [dict merge $kp [dict create VDD $vdd1]]
+    hook gates $p $kg
+    hook gates $n $kg
+    hook strips $n [dict merge $kn [dict create VSS $vss7]]
+}
+island M0 n -0.405 $yn 0.5 0.13 {TAIL CLKC VSS} d 7.95
+hook gates M0 $kg
+hook strips M0 [dict merge $kn [dict create VSS $vss7]]
+
+vert CKFB -1.6 [list [dict get $kp CKFB] [dict get $kg CKFB] [dict get $kn CKFB]]
+vert CKSB 1.6 [list [dict get $kp CKSB] [dict get $kg CKSB] [dict get $kn CKSB]]
+vert TAIL 0 [list [dict get $kn TAIL] $tb]
+foreach s {-1 1} {
+    vert CKF [expr {$s * 2.6}] [list [dict get $kp CKF] [dict get $kn CKF]] 9.6
+    vert CKS [expr {$s * 3.8}] [list [dict get $kp CKS] [dict get $kn CKS]] 2.0
+}
+
+# KICK COMPENSATION CAPS
+# INP's pair CCP2 and CCP1 on the left, INN's on the right, over the clock copies.
+foreach s {-1 1} {
+    set q [expr {$s < 0 ? 0 : 1}]
+    mim [expr {$q ? 2.0 : -4.9}] 3.5 2.9
+    mim [expr {$q ? 2.85 : -4.05}] 7.9 1.2
+    foreach {x y1 y2 y3} {3.8 2.0 2.5 2.9 2.6 9.6 10.05 9.7} {
+        set x [expr {$s * $x}]
+        rect m5 [expr {$x - 0.25}] [expr {min($y2, $y3) - 0.3}] [expr {$x + 0.25}] [expr {max($y2, $y3)}]
+        rect m4 [expr {$x - 0.2}] [expr {min($y1, $y2) - 0.2}] [expr {$x + 0.2}] [expr {max($y1, $y2) + 0.2}]
+        via 3 $x $y1
+        via 4 $x $y2
+    }
+    set x [expr {$s * 6.6}]
+    rect m5 [expr {$x - 0.6}] 3.8 [expr {$x + 0.6}] 5.6
+    rect m4 [expr {$x - 0.2}] 3.5 [expr {$x + 0.2}] 4.35
+    via 3 $x 3.7
+    via 4 $x 4.15
+    rect m6 [expr {$x - 0.82}] 4.13 [expr {$x + 0.82}] 5.77
+    cut via5 [expr {$x - 0.31}] 4.64 [expr {$x + 0.31}] 5.26
+    rect m6 [expr {min($x, $s * 4.7)}] 4.13 [expr {max($x, $s * 4.7)}] 5.77
+    rect m6 [expr {$s * 3.45 - 0.82}] 6.2 [expr {$s * 3.45 + 0.82}] 7.68
+}
+
+# INPUT PAIR
+# Cross-quad: row b holds M2 on the left and M1 on the right, row a the reverse.
+# Dummy fingers at both ends sit on TAIL; row b reaches the channel in Metal3 so
+# that the two rows' Di strips can cross over it.
+set pairb {TAIL TAIL TAIL INN DIN INN TAIL INP DIP INP TAIL TAIL TAIL}
+set paira {TAIL TAIL TAIL INP DIP INP TAIL INN DIN INN TAIL TAIL TAIL}
+island ROWB n -2.79 $yb 3 0.5 $pairb d 14.95
+island ROWA n -2.79 $ya 3 0.5 $paira u 23.85
+foreach r {ROWA ROWB} { tie $r 0 0 ; tie $r 5 6 }
+hook gates ROWB $gb1
+hook3 ROWB [dict merge $cc [dict create TAIL $tb]]
+hook strips ROWA $cc
+hook gates ROWA $ga
+vert2 INP 0.88 [list $gb $gb1]
+foreach s {-1 1} { vert TAIL [expr {$s * 3.2}] [list $tb [dict get $cc TAIL]] }
+
+# NEUTRALISERS
+# MXP (gate INP, on DIN) on the left and MXN on the right, 1 um fingers on shared strips.
+island2 MX n -5.80 $yx 1 0.13 {DIN INP DIN INP DIN INP DIN INP DIN INP DIN INP DIN INP DIN INP DIN INP DIN INP DIN} u 26.75
+hook2 strips MX $qq
+hook2 gates MX $gx
+
+# OUTPUT LATCH AND DI PRIME INVERTERS
+island2 N03 n -3.54 $yl 0.3 0.13 {VSS DIP DIPB} u 32.7
+island2 N2 n -2.13 $yl 2 0.13 {SWN DIPB VSS DIPB SWN OUTP OUTN} u 32.7
+island2 P05 p -5.58 $yq 0.5 0.13 {SWN DIPB VDD DIPB OUTN} d 37.2
+island2 P1 p -3.66 $yq 1 0.13 {DIP CLKC VDD DIP DIPB DIP VDD DIP DIPB DIP VDD OUTP OUTN} d 37.2
+foreach i {N03 N2} {
+    hook2 strips $i $ln
+    hook2 gates $i [dict merge $lgn $lgn_out]
+}
+foreach i {P05 P1} {
+    hook2 strips $i [dict merge $lp [dict create VDD [list $yr19 rail]]]
+    hook2 gates $i $lgp
+}
+
+# VERTICALS
+# Left side; each has its mirror with the nets swapped. Di and the inputs cross
+# in the pair's channels, the outputs in the latch's.
+vert2 INP -6.6 [list $gb $ga $gx] 3.7
+vert2 DIP -6.0 [list $cc $lgn $lgp $lp]
+vert2 DIN -5.395 [list $cc $qq]
+vert2 CLKC -4.6 [list $kg $lgp]
+vert2 VSS -7.2 [list $r7 $ln]
+vert2 VDD -7.8 [list $r1 $r19]
+vert2 DIPB -4.0 [list $ln $lgn $lgp $lp]
+vert2 SWN -3.4 [list $ln $lp]
+vert2 OUTN -2.8 [list $ln $lp]
+vert2 OUTP -1.0 [list $ln $lgn_out $lgp]
+
+# METAL2 TRACKS AND CUTS
+foreach k [array names spans] {
+    lassign $k net y
+    lassign $spans($k) a b
+    if {$b - $a < 0.2} { set a [expr {($a + $b) / 2.0 - 0.1}] ; set b [expr {$a + 0.2}] }
+    rect m2 [expr {$a - 0.15}] [expr {$y - 0.15}] [expr {$b + 0.15}] [expr {$y + 0.15}]
+}
+foreach c $cuts { rect {*}$c }
+
+# LABELS
+# Ports in the schematic's order, then the inner nets a testbench probes.
+set i 0
+foreach {net layer x y} {
+    CLKC m3 -4.6 20.0  INP m3 -6.6 20.0  INN m3 6.6 20.0  DIP m3 -6.0 30.0  DIN m3 6.0 30.0
+    OUTP m3 2.8 31.0  OUTN m3 -2.8 31.0  VDD m3 -7.8 20.0  VSS m3 -7.2 20.0
+} {
+    box [g $x]um [g $y]um [g $x]um [g $y]um
+    label $net c $layer
+    port make [incr i]
+}
+foreach {net layer x y} {
+    TAIL m3 0 11.0  DIPB m3 -4.0 31.0  DINB m3 4.0 31.0  SWN m3 -3.4 31.0  SWP m3 3.4 31.0
+    CKF m3 -2.6 8.0  CKS m3 -3.8 8.0  CKFB m3 -1.6 8.0  CKSB m3 1.6 8.0
+} {
+    box [g $x]um [g $y]um [g $x]um [g $y]um
+    label $net c $layer
+}
+
+select top cell
+gds write build/layout/lirmac_comp.gds
+save build/layout/lirmac_comp
+quit -noprompt
