@@ -170,7 +170,7 @@ proc tracks {y0 nets} {
 }
 
 # FLOORPLAN (bottom to top)
-set xr 8.2
+set xr 8.6
 set yr1 0.0
 set kp [tracks 1.2 {CKFB CKF CKSB CKS}]
 set yp 3.3
@@ -187,14 +187,14 @@ set ya 20.6
 set ga [dict create INP 24.55 INN 24.55]
 set qq [dict create DIN 25.07 DIP 25.07]
 set yx 25.5
-set gx [dict create INP 27.45 INN 27.45]
-set ln [tracks 27.97 {VSS {SWN SWP} OUTP OUTN {DIPB DINB}}]
-set yl 30.45
-set lgn [tracks 33.4 {{DIP DIN} {DIPB DINB}}]
-set lgn_out [dict create OUTP 34.44 OUTN 34.44]
-set lgp [tracks 34.96 {{OUTP OUTN} {DIPB DINB} {DIP DIN} CLKC}]
-set yq 37.45
-set lp [tracks 38.85 {{DIP DIN} {DIPB DINB} {SWN SWP} {OUTN OUTP}}]
+set gx [dict create INN 27.45 INP 27.97]
+set ln [tracks 28.49 {VSS {SWN SWP} OUTP OUTN {DIPB DINB}}]
+set yl 30.97
+set lgn [tracks 33.92 {{DIP DIN} {DIPB DINB}}]
+set lgn_out [dict create OUTP 34.96 OUTN 34.96]
+set lgp [tracks 35.48 {{DIPB DINB} CLKC {OUTP OUTN} {DIP DIN}}]
+set yq 37.97
+set lp [tracks 39.37 {{DIPB DINB} {SWN SWP} {OUTN OUTP}}]
 set yr19 40.8
 set r1 [dict create VDD [expr {$yr1 + 0.55}]]
 set r7 [dict create VSS [expr {$yr7 + 0.55}]]
@@ -202,15 +202,15 @@ set r19 [dict create VDD [expr {$yr19 + 0.55}]]
 
 # WELLS AND TAPS
 rect nwell [expr {-$xr - 0.3}] -0.4 [expr {$xr + 0.3}] 5.7
-rect nwell [expr {-$xr - 0.3}] 37.0 [expr {$xr + 0.3}] 42.0
+rect nwell [expr {-$xr - 0.3}] 37.5 [expr {$xr + 0.3}] 42.0
 rail -$xr $xr $yr1 nsd
 rail -$xr $xr $yr7 psd
 rail -$xr $xr $yr19 nsd
 foreach s {-1 1} {
-    set x [expr {$s * 4.75}]
-    rect psd [expr {$x - 0.45}] $yl [expr {$x + 0.45}] [expr {$yl + 0.9}]
-    rect m1 [expr {$x - 0.45}] $yl [expr {$x + 0.45}] [expr {$yl + 0.9}]
-    cut psc [expr {$x - 0.38}] [expr {$yl + 0.07}] [expr {$x + 0.38}] [expr {$yl + 0.83}]
+    set x [expr {$s * 3.7}]
+    rect psd [expr {$x - 0.4}] $yl [expr {$x + 0.4}] [expr {$yl + 0.9}]
+    rect m1 [expr {$x - 0.4}] $yl [expr {$x + 0.4}] [expr {$yl + 0.9}]
+    cut psc [expr {$x - 0.33}] [expr {$yl + 0.07}] [expr {$x + 0.33}] [expr {$yl + 0.83}]
     rect m1 [expr {$x - 0.08}] [dict get $ln VSS] [expr {$x + 0.08}] $yl
     via 1 $x [dict get $ln VSS]
     span VSS [dict get $ln VSS] $x
@@ -259,7 +259,7 @@ foreach s {-1 1} {
         via 3 $x $y1
         via 4 $x $y2
     }
-    set x [expr {$s * 6.6}]
+    set x [expr {$s * 7.0}]
     rect m5 [expr {$x - 0.6}] 3.8 [expr {$x + 0.6}] 5.6
     rect m4 [expr {$x - 0.2}] 3.5 [expr {$x + 0.2}] 4.35
     via 3 $x 3.7
@@ -287,16 +287,17 @@ vert2 INP 0.88 [list $gb $gb1]
 foreach s {-1 1} { vert TAIL [expr {$s * 3.2}] [list $tb [dict get $cc TAIL]] }
 
 # NEUTRALISERS
-# MXP (gate INP, on DIN) on the left and MXN on the right, 1 um fingers on shared strips.
-island2 MX n -5.80 $yx 1 0.13 {DIN INP DIN INP DIN INP DIN INP DIN INP DIN INP DIN INP DIN INP DIN INP DIN INP DIN} u 26.75
+# MXN (gate INN, on DIP) on the left beside its Di, MXP on the right; 1 um fingers
+# on shared strips. Their gates cross over, as the inputs load less than Di.
+island2 MX n -5.80 $yx 1 0.13 {DIP INN DIP INN DIP INN DIP INN DIP INN DIP INN DIP INN DIP INN DIP INN DIP INN DIP} u 26.75
 hook2 strips MX $qq
 hook2 gates MX $gx
 
 # OUTPUT LATCH AND DI PRIME INVERTERS
-island2 N03 n -3.54 $yl 0.3 0.13 {VSS DIP DIPB} u 32.7
-island2 N2 n -2.13 $yl 2 0.13 {SWN DIPB VSS DIPB SWN OUTP OUTN} u 32.7
-island2 P05 p -5.58 $yq 0.5 0.13 {SWN DIPB VDD DIPB OUTN} d 37.2
-island2 P1 p -3.66 $yq 1 0.13 {DIP CLKC VDD DIP DIPB DIP VDD DIP DIPB DIP VDD OUTP OUTN} d 37.2
+island2 N03 n -5.3 $yl 0.3 0.13 {VSS DIP DIPB} u 33.22
+island2 N2 n -2.13 $yl 2 0.13 {SWN DIPB VSS DIPB SWN OUTP OUTN} u 33.22
+island2 P05 p -1.62 $yq 0.5 0.13 {SWN DIPB VDD DIPB OUTN} d 37.72
+island2 P1 p -5.58 $yq 1 0.13 {DIP CLKC VDD DIP DIPB DIP VDD DIP DIPB DIP VDD OUTP OUTN} d 37.72
 foreach i {N03 N2} {
     hook2 strips $i $ln
     hook2 gates $i [dict merge $lgn $lgn_out]
@@ -306,18 +307,25 @@ foreach i {P05 P1} {
     hook2 gates $i $lgp
 }
 
+# The precharge drain reaches Di's vertical in Metal2 across the pMOS row.
+set yj [expr {$yq + 0.5}]
+foreach s {-1 1} n {DIP DIN} {
+    set x [expr {$s * 5.43}]
+    via 1 $x $yj
+    span $n $yj $x
+}
+
 # VERTICALS
 # Left side; each has its mirror with the nets swapped. Di and the inputs cross
 # in the pair's channels, the outputs in the latch's.
-vert2 INP -6.6 [list $gb $ga $gx] 3.7
-vert2 DIP -6.0 [list $cc $lgn $lgp $lp]
-vert2 DIN -5.395 [list $cc $qq]
+vert2 INP -7.0 [list $gb $ga $gx] 3.7
+vert2 DIP -6.0 [list $cc $qq $lgn $lgp [dict create DIP $yj DIN $yj]]
 vert2 CLKC -4.6 [list $kg $lgp]
-vert2 VSS -7.2 [list $r7 $ln]
-vert2 VDD -7.8 [list $r1 $r19]
-vert2 DIPB -4.0 [list $ln $lgn $lgp $lp]
-vert2 SWN -3.4 [list $ln $lp]
-vert2 OUTN -2.8 [list $ln $lp]
+vert2 VSS -7.6 [list $r7 $ln]
+vert2 VDD -8.2 [list $r1 $r19]
+vert2 DIPB -3.9 [list $ln $lgn $lgp $lp]
+vert2 SWN -2.2 [list $ln $lp]
+vert2 OUTN -3.0 [list $ln $lp]
 vert2 OUTP -1.0 [list $ln $lgn_out $lgp]
 
 # METAL2 TRACKS AND CUTS
@@ -333,15 +341,15 @@ foreach c $cuts { rect {*}$c }
 # Ports in the schematic's order, then the inner nets a testbench probes.
 set i 0
 foreach {net layer x y} {
-    CLKC m3 -4.6 20.0  INP m3 -6.6 20.0  INN m3 6.6 20.0  DIP m3 -6.0 30.0  DIN m3 6.0 30.0
-    OUTP m3 2.8 31.0  OUTN m3 -2.8 31.0  VDD m3 -7.8 20.0  VSS m3 -7.2 20.0
+    CLKC m3 -4.6 20.0  INP m3 -7.0 20.0  INN m3 7.0 20.0  DIP m3 -6.0 30.0  DIN m3 6.0 30.0
+    OUTP m3 3.0 32.0  OUTN m3 -3.0 32.0  VDD m3 -8.2 20.0  VSS m3 -7.6 20.0
 } {
     box [g $x]um [g $y]um [g $x]um [g $y]um
     label $net c $layer
     port make [incr i]
 }
 foreach {net layer x y} {
-    TAIL m3 0 11.0  DIPB m3 -4.0 31.0  DINB m3 4.0 31.0  SWN m3 -3.4 31.0  SWP m3 3.4 31.0
+    TAIL m3 0 11.0  DIPB m3 -3.9 32.0  DINB m3 3.9 32.0  SWN m3 -2.2 32.0  SWP m3 2.2 32.0
     CKF m3 -2.6 8.0  CKS m3 -3.8 8.0  CKFB m3 -1.6 8.0  CKSB m3 1.6 8.0
 } {
     box [g $x]um [g $y]um [g $x]um [g $y]um
