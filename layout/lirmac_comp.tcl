@@ -129,12 +129,19 @@ proc hook3 {name tracks} {
     }
 }
 
-# Dummy gate tied to the strip beside it.
-proc tie {name gi si} {
-    lassign [lindex $::gates($name) $gi] net gx p1 p2
-    lassign [lindex $::strips($name) $si] net sx a b
-    if {$p1 > $b} { rect m1 [expr {$sx - 0.08}] $b [expr {$sx + 0.08}] $p2 } else { rect m1 [expr {$sx - 0.08}] $p1 [expr {$sx + 0.08}] $a }
-    rect m1 [expr {min($sx, $gx) - 0.08}] $p1 [expr {max($sx, $gx) + 0.08}] $p2
+# Dummy poly fingers just beyond both ends of a row, each tied to the end strip.
+# They stand on field oxide, so the tail node gets no extra junction.
+proc endpoly {name x0 x1 y0 w l gdir ypad} {
+    if {$gdir eq "u"} { set p1 $ypad ; set p2 [expr {$ypad + 0.3}] } else { set p1 [expr {$ypad - 0.3}] ; set p2 $ypad }
+    foreach gl [list [expr {$x0 - 0.07 - $l}] [expr {$x1 + 0.07}]] k {0 end} {
+        set gc [expr {$gl + $l / 2.0}]
+        rect poly $gl [expr {min($y0 - 0.18, $p1)}] [expr {$gl + $l}] [expr {max($y0 + $w + 0.18, $p2)}]
+        rect m1 [expr {$gc - 0.15}] $p1 [expr {$gc + 0.15}] $p2
+        cut pc [expr {$gc - 0.08}] [expr {$p1 + 0.07}] [expr {$gc + 0.08}] [expr {$p2 - 0.07}]
+        lassign [lindex $::strips($name) $k] net sx a b
+        if {$p1 > $b} { rect m1 [expr {$sx - 0.08}] $b [expr {$sx + 0.08}] $p2 } else { rect m1 [expr {$sx - 0.08}] $p1 [expr {$sx + 0.08}] $a }
+        rect m1 [expr {min($sx, $gc) - 0.08}] $p1 [expr {max($sx, $gc) + 0.08}] $p2
+    }
 }
 
 # Tap rail: tap diffusion and contacts, metal1, via1 row, metal2.
@@ -185,24 +192,27 @@ set tb 18.6
 set cc [tracks 19.12 {DIN DIP TAIL}]
 set ya 20.6
 set ga [dict create INP 24.55 INN 24.55]
-set qq [dict create DIN 25.07 DIP 25.07]
-set yx 25.5
-set gx [dict create INN 27.45 INP 27.97]
-set ln [tracks 28.49 {VSS {SWN SWP} OUTP OUTN {DIPB DINB}}]
-set yl 30.97
-set lgn [tracks 33.92 {{DIP DIN} {DIPB DINB}}]
-set lgn_out [dict create OUTP 34.96 OUTN 34.96]
-set lgp [tracks 35.48 {{DIPB DINB} CLKC {OUTP OUTN} {DIP DIN}}]
-set yq 37.97
-set lp [tracks 39.37 {{DIPB DINB} {SWN SWP} {OUTN OUTP}}]
-set yr19 40.8
+set y 25.37
+set qq [tracks $y {{DIP DIN}}]
+set yx [expr {$y + 0.45}]
+set gx [tracks [expr {$yx + 1.95}] {INN INP}]
+set ln [tracks [expr {$yx + 2.99}] {VSS {SWN SWP} OUTP OUTN {DIPB DINB}}]
+set yl [expr {$yx + 5.55}]
+set npad [expr {$yl + 2.25}]
+set lgn [tracks [expr {$npad + 0.7}] {{DIP DIN}}]
+set lgm [tracks [expr {$npad + 1.22}] {CLKC {OUTP OUTN} {DIPB DINB}}]
+set lgp [tracks [expr {$npad + 2.78}] {{DIP DIN}}]
+set ppad [expr {$npad + 3.46}]
+set yq [expr {$ppad + 0.25}]
+set lp [tracks [expr {$yq + 1.4}] {{DIPB DINB} {SWN SWP} {OUTN OUTP}}]
+set yr19 [expr {$yq + 2.83}]
 set r1 [dict create VDD [expr {$yr1 + 0.55}]]
 set r7 [dict create VSS [expr {$yr7 + 0.55}]]
 set r19 [dict create VDD [expr {$yr19 + 0.55}]]
 
 # WELLS AND TAPS
 rect nwell [expr {-$xr - 0.3}] -0.4 [expr {$xr + 0.3}] 5.7
-rect nwell [expr {-$xr - 0.3}] 37.5 [expr {$xr + 0.3}] 42.0
+rect nwell [expr {-$xr - 0.3}] [expr {$yq - 0.45}] [expr {$xr + 0.3}] [expr {$yr19 + 1.2}]
 rail -$xr $xr $yr1 nsd
 rail -$xr $xr $yr7 psd
 rail -$xr $xr $yr19 nsd
@@ -272,39 +282,43 @@ foreach s {-1 1} {
 
 # INPUT PAIR
 # Cross-quad: row b holds M2 on the left and M1 on the right, row a the reverse.
-# Dummy fingers at both ends sit on TAIL; row b reaches the channel in Metal3 so
-# that the two rows' Di strips can cross over it.
-set pairb {TAIL TAIL TAIL INN DIN INN TAIL INP DIP INP TAIL TAIL TAIL}
-set paira {TAIL TAIL TAIL INP DIP INP TAIL INN DIN INN TAIL TAIL TAIL}
-island ROWB n -2.79 $yb 3 0.5 $pairb d 14.95
-island ROWA n -2.79 $ya 3 0.5 $paira u 23.85
-foreach r {ROWA ROWB} { tie $r 0 0 ; tie $r 5 6 }
+# Each device has one end finger in each row, so both see the same diffusion
+# length. Row b reaches the channel in Metal3 so that the two rows' Di strips
+# can cross over it.
+set pairb {TAIL INN DIN INN TAIL INP DIP INP TAIL}
+set paira {TAIL INP DIP INP TAIL INN DIN INN TAIL}
+island ROWB n -1.91 $yb 3 0.5 $pairb d 14.95
+island ROWA n -1.91 $ya 3 0.5 $paira u 23.85
+endpoly ROWB -1.91 1.91 $yb 3 0.5 d 14.95
+endpoly ROWA -1.91 1.91 $ya 3 0.5 u 23.85
 hook gates ROWB $gb1
 hook3 ROWB [dict merge $cc [dict create TAIL $tb]]
 hook strips ROWA $cc
 hook gates ROWA $ga
 vert2 INP 0.88 [list $gb $gb1]
-foreach s {-1 1} { vert TAIL [expr {$s * 3.2}] [list $tb [dict get $cc TAIL]] }
+foreach s {-1 1} { vert TAIL [expr {$s * 2.6}] [list $tb [dict get $cc TAIL]] }
 
 # NEUTRALISERS
 # MXN (gate INN, on DIP) on the left beside its Di, MXP on the right; 1 um fingers
 # on shared strips. Their gates cross over, as the inputs load less than Di.
-island2 MX n -5.80 $yx 1 0.13 {DIP INN DIP INN DIP INN DIP INN DIP INN DIP INN DIP INN DIP INN DIP INN DIP INN DIP} u 26.75
+island2 MX n -5.80 $yx 1 0.13 {DIP INN DIP INN DIP INN DIP INN DIP INN DIP INN DIP INN DIP INN DIP INN DIP INN DIP} u [expr {$yx + 1.25}]
 hook2 strips MX $qq
 hook2 gates MX $gx
 
 # OUTPUT LATCH AND DI PRIME INVERTERS
-island2 N03 n -5.3 $yl 0.3 0.13 {VSS DIP DIPB} u 33.22
-island2 N2 n -2.13 $yl 2 0.13 {SWN DIPB VSS DIPB SWN OUTP OUTN} u 33.22
-island2 P05 p -1.62 $yq 0.5 0.13 {SWN DIPB VDD DIPB OUTN} d 37.72
-island2 P1 p -5.58 $yq 1 0.13 {DIP CLKC VDD DIP DIPB DIP VDD DIP DIPB DIP VDD OUTP OUTN} d 37.72
+# One gate channel serves both rows: the nMOS gates come up to their tracks, the
+# pMOS gates down to theirs, and no two stubs of different nets share a column.
+island2 N03 n -5.3 $yl 0.3 0.13 {VSS DIP DIPB} u $npad
+island2 N2 n -2.13 $yl 2 0.13 {SWN DIPB VSS DIPB SWN OUTP OUTN} u $npad
+island2 P05 p -1.62 $yq 0.5 0.13 {SWN DIPB VDD DIPB OUTN} d $ppad
+island2 P1 p -5.58 $yq 1 0.13 {DIP CLKC VDD DIP DIPB DIP VDD DIP DIPB DIP VDD OUTP OUTN} d $ppad
 foreach i {N03 N2} {
     hook2 strips $i $ln
-    hook2 gates $i [dict merge $lgn $lgn_out]
+    hook2 gates $i [dict merge $lgm $lgn]
 }
 foreach i {P05 P1} {
     hook2 strips $i [dict merge $lp [dict create VDD [list $yr19 rail]]]
-    hook2 gates $i $lgp
+    hook2 gates $i [dict merge $lgm $lgp]
 }
 
 # The precharge drain reaches Di's vertical in Metal2 across the pMOS row.
@@ -320,13 +334,13 @@ foreach s {-1 1} n {DIP DIN} {
 # in the pair's channels, the outputs in the latch's.
 vert2 INP -7.0 [list $gb $ga $gx] 3.7
 vert2 DIP -6.0 [list $cc $qq $lgn $lgp [dict create DIP $yj DIN $yj]]
-vert2 CLKC -4.6 [list $kg $lgp]
+vert2 CLKC -4.6 [list $kg $lgm]
 vert2 VSS -7.6 [list $r7 $ln]
 vert2 VDD -8.2 [list $r1 $r19]
-vert2 DIPB -3.9 [list $ln $lgn $lgp $lp]
+vert2 DIPB -3.9 [list $ln $lgm $lp]
 vert2 SWN -2.2 [list $ln $lp]
 vert2 OUTN -3.0 [list $ln $lp]
-vert2 OUTP -1.0 [list $ln $lgn_out $lgp]
+vert2 OUTP -1.0 [list $ln $lgm]
 
 # METAL2 TRACKS AND CUTS
 foreach k [array names spans] {
