@@ -185,19 +185,17 @@ set kg [tracks 6.25 {CLKC CKFB CKSB}]
 set yn 8.2
 set kn [tracks 9.6 {TAIL CKFB CKF CKSB CKS}]
 set yr7 12.05
-set gb [dict create INN 13.25 INP 13.77]
-set gb1 [dict create INN 14.29 INP 14.29]
-set yb 15.2
-set tb 18.6
-set cc [tracks 19.12 {DIN DIP TAIL}]
-set ya 20.6
-set ga [dict create INP 24.55 INN 24.55]
-set y 25.37
-set qq [tracks $y {{DIP DIN}}]
-set yx [expr {$y + 0.45}]
-set gx [tracks [expr {$yx + 1.95}] {INN INP}]
-set ln [tracks [expr {$yx + 2.99}] {VSS {SWN SWP} OUTP OUTN {DIPB DINB}}]
-set yl [expr {$yx + 5.55}]
+set gb [tracks 13.25 {{INP INN}}]
+set yb 14.16
+set tb [expr {$yb + 3.4}]
+set cc [tracks [expr {$tb + 0.52}] {DIN DIP TAIL}]
+set ya [expr {$tb + 2.0}]
+set gy [tracks [expr {$ya + 3.95}] {INP INN}]
+set ga [tracks [expr {$ya + 4.99}] {{INN INP}}]
+set yx [expr {$ya + 5.9}]
+set qq [tracks [expr {$yx + 1.4}] {{DIP DIN}}]
+set ln [tracks [expr {$yx + 1.92}] {{SWN SWP} VSS OUTP OUTN {DIPB DINB}}]
+set yl [expr {$yx + 4.48}]
 set npad [expr {$yl + 2.25}]
 set lgn [tracks [expr {$npad + 0.7}] {{DIP DIN}}]
 set lgm [tracks [expr {$npad + 1.22}] {CLKC {OUTP OUTN} {DIPB DINB}}]
@@ -281,29 +279,36 @@ foreach s {-1 1} {
 }
 
 # INPUT PAIR
-# Cross-quad: row b holds M2 on the left and M1 on the right, row a the reverse.
+# Cross-quad: row b holds M1 on the left and M2 on the right, row a the reverse.
 # Each device has one end finger in each row, so both see the same diffusion
 # length. Row b reaches the channel in Metal3 so that the two rows' Di strips
 # can cross over it.
-set pairb {TAIL INN DIN INN TAIL INP DIP INP TAIL}
-set paira {TAIL INP DIP INP TAIL INN DIN INN TAIL}
-island ROWB n -1.91 $yb 3 0.5 $pairb d 14.95
-island ROWA n -1.91 $ya 3 0.5 $paira u 23.85
-endpoly ROWB -1.91 1.91 $yb 3 0.5 d 14.95
-endpoly ROWA -1.91 1.91 $ya 3 0.5 u 23.85
-hook gates ROWB $gb1
+set pairb {TAIL INP DIP INP TAIL INN DIN INN TAIL}
+set paira {TAIL INN DIN INN TAIL INP DIP INP TAIL}
+island ROWB n -1.91 $yb 3 0.5 $pairb d [expr {$yb - 0.25}]
+island ROWA n -1.91 $ya 3 0.5 $paira u [expr {$ya + 3.25}]
+endpoly ROWB -1.91 1.91 $yb 3 0.5 d [expr {$yb - 0.25}]
+endpoly ROWA -1.91 1.91 $ya 3 0.5 u [expr {$ya + 3.25}]
+hook gates ROWB $gb
 hook3 ROWB [dict merge $cc [dict create TAIL $tb]]
 hook strips ROWA $cc
 hook gates ROWA $ga
-vert2 INP 0.88 [list $gb $gb1]
+vert2 INP 3.1 [list $gy $ga]
 foreach s {-1 1} { vert TAIL [expr {$s * 2.6}] [list $tb [dict get $cc TAIL]] }
 
 # NEUTRALISERS
 # MXN (gate INN, on DIP) on the left beside its Di, MXP on the right; 1 um fingers
-# on shared strips. Their gates cross over, as the inputs load less than Di.
-island2 MX n -5.80 $yx 1 0.13 {DIP INN DIP INN DIP INN DIP INN DIP INN DIP INN DIP INN DIP INN DIP INN DIP INN DIP} u [expr {$yx + 1.25}]
+# on shared strips, gates on the track of the pair's row a.
+island2 MX n -5.80 $yx 1 0.13 {DIP INN DIP INN DIP INN DIP INN DIP INN DIP INN DIP INN DIP INN DIP INN DIP INN DIP} d [expr {$yx - 0.25}]
 hook2 strips MX $qq
-hook2 gates MX $gx
+foreach side {L R} {
+    set g $gates(MX$side)
+    lassign [lindex $g 0] net a p1 p2
+    lassign [lindex $g end] net b
+    rect m1 [expr {min($a, $b) - 0.15}] $p1 [expr {max($a, $b) + 0.15}] $p2
+    set ::gates(MX$side) [lrange [lsort -real -index 1 $g] [expr {$side eq "L" ? 0 : 3}] [expr {$side eq "L" ? 6 : 9}]]
+    hook gates MX$side $ga
+}
 
 # OUTPUT LATCH AND DI PRIME INVERTERS
 # One gate channel serves both rows: the nMOS gates come up to their tracks, the
@@ -332,7 +337,7 @@ foreach s {-1 1} n {DIP DIN} {
 # VERTICALS
 # Left side; each has its mirror with the nets swapped. Di and the inputs cross
 # in the pair's channels, the outputs in the latch's.
-vert2 INP -7.0 [list $gb $ga $gx] 3.7
+vert2 INP -7.0 [list $gb $gy] 3.7
 vert2 DIP -6.0 [list $cc $qq $lgn $lgp [dict create DIP $yj DIN $yj]]
 vert2 CLKC -4.6 [list $kg $lgm]
 vert2 VSS -7.6 [list $r7 $ln]
