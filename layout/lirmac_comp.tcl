@@ -1,13 +1,12 @@
-# lirmac_comp: run by Magic from the project root, writes build/layout/lirmac_comp.gds
 drc off
 load lirmac_comp -quiet
 box 0 0 0 0
 
 # DRAWING HELPERS
-proc g {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
+proc grid {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
 
 proc rect {layer x1 y1 x2 y2} {
-    box [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
     paint $layer
 }
 
@@ -55,8 +54,9 @@ proc vert2 {net x chans {ends {}}} {
 }
 
 # TRANSISTOR ROW
-# seq lists strip, gate, strip, ... nets; the gates take their contacts up (gdir u)
-# or down (d) at the pad level ypad. Below 0.3 um the strips widen into dogbones.
+# The sequence names the nets of strip, gate, strip and so on. Gate contacts sit
+# above (u) or below (d) the row at ypad. Strips of rows under 0.3 um wide are
+# widened into dogbones to hold a contact.
 proc island {name type x0 y0 w l seq gdir ypad} {
     set narrow [expr {$w < 0.3}]
     set g2c [expr {$narrow ? 0.14 : 0.11}]
@@ -177,57 +177,57 @@ proc tracks {y0 nets} {
 }
 
 # FLOORPLAN (bottom to top)
-set xr 8.6
-set yr1 0.0
-set kp [tracks 1.2 {CKFB CKF CKSB CKS}]
-set yp 3.3
-set kg [tracks 6.25 {CLKC CKFB CKSB}]
-set yn 8.2
-set kn [tracks 9.6 {TAIL CKFB CKF CKSB CKS}]
-set yr7 12.05
-set gb [tracks 13.25 {{INP INN}}]
-set yb 14.16
-set tb [expr {$yb + 3.4}]
-set cc [tracks [expr {$tb + 0.52}] {DIN DIP TAIL}]
-set ya [expr {$tb + 2.0}]
-set gy [tracks [expr {$ya + 3.95}] {INP INN}]
-set ga [tracks [expr {$ya + 4.99}] {{INN INP}}]
-set yx [expr {$ya + 5.9}]
-set qq [tracks [expr {$yx + 1.4}] {{DIP DIN}}]
-set ln [tracks [expr {$yx + 1.92}] {{SWN SWP} VSS OUTP OUTN {DIPB DINB}}]
-set yl [expr {$yx + 4.48}]
-set npad [expr {$yl + 2.25}]
-set lgn [tracks [expr {$npad + 0.7}] {{DIP DIN}}]
-set lgm [tracks [expr {$npad + 1.22}] {CLKC {OUTP OUTN} {DIPB DINB}}]
-set lgp [tracks [expr {$npad + 2.78}] {{DIP DIN}}]
-set ppad [expr {$npad + 3.46}]
-set yq [expr {$ppad + 0.25}]
-set lp [tracks [expr {$yq + 1.4}] {{DIPB DINB} {SWN SWP} {OUTN OUTP}}]
-set yr19 [expr {$yq + 2.83}]
-set r1 [dict create VDD [expr {$yr1 + 0.55}]]
-set r7 [dict create VSS [expr {$yr7 + 0.55}]]
-set r19 [dict create VDD [expr {$yr19 + 0.55}]]
+set half_width 8.6
+set rail_low 0.0
+set clock_drains_p [tracks 1.2 {CKFB CKF CKSB CKS}]
+set clock_p 3.3
+set clock_gates [tracks 6.25 {CLKC CKFB CKSB}]
+set clock_n 8.2
+set clock_drains_n [tracks 9.6 {TAIL CKFB CKF CKSB CKS}]
+set rail_vss 12.05
+set gates_b [tracks 13.25 {{INP INN}}]
+set row_b 14.16
+set tail_b [expr {$row_b + 3.4}]
+set pair_channel [tracks [expr {$tail_b + 0.52}] {DIN DIP TAIL}]
+set row_a [expr {$tail_b + 2.0}]
+set input_cross [tracks [expr {$row_a + 3.95}] {INP INN}]
+set gates_a [tracks [expr {$row_a + 4.99}] {{INN INP}}]
+set neutraliser_row [expr {$row_a + 5.9}]
+set neutraliser_drains [tracks [expr {$neutraliser_row + 1.4}] {{DIP DIN}}]
+set latch_drains_n [tracks [expr {$neutraliser_row + 1.92}] {{SWN SWP} VSS OUTP OUTN {DIPB DINB}}]
+set latch_n [expr {$neutraliser_row + 4.48}]
+set pad_n [expr {$latch_n + 2.25}]
+set gates_n [tracks [expr {$pad_n + 0.7}] {{DIP DIN}}]
+set latch_gates [tracks [expr {$pad_n + 1.22}] {CLKC {OUTP OUTN} {DIPB DINB}}]
+set gates_p [tracks [expr {$pad_n + 2.78}] {{DIP DIN}}]
+set pad_p [expr {$pad_n + 3.46}]
+set latch_p [expr {$pad_p + 0.25}]
+set latch_drains_p [tracks [expr {$latch_p + 1.4}] {{DIPB DINB} {SWN SWP} {OUTN OUTP}}]
+set rail_high [expr {$latch_p + 2.83}]
+set vdd_low [dict create VDD [expr {$rail_low + 0.55}]]
+set vss_rail [dict create VSS [expr {$rail_vss + 0.55}]]
+set vdd_high [dict create VDD [expr {$rail_high + 0.55}]]
 
 # WELLS AND TAPS
-rect nwell [expr {-$xr - 0.3}] -0.4 [expr {$xr + 0.3}] 5.7
-rect nwell [expr {-$xr - 0.3}] [expr {$yq - 0.45}] [expr {$xr + 0.3}] [expr {$yr19 + 1.2}]
-rail -$xr $xr $yr1 nsd
-rail -$xr $xr $yr7 psd
-rail -$xr $xr $yr19 nsd
+rect nwell [expr {-$half_width - 0.3}] -0.4 [expr {$half_width + 0.3}] 5.7
+rect nwell [expr {-$half_width - 0.3}] [expr {$latch_p - 0.45}] [expr {$half_width + 0.3}] [expr {$rail_high + 1.2}]
+rail -$half_width $half_width $rail_low nsd
+rail -$half_width $half_width $rail_vss psd
+rail -$half_width $half_width $rail_high nsd
 foreach s {-1 1} {
     set x [expr {$s * 3.7}]
-    rect psd [expr {$x - 0.4}] $yl [expr {$x + 0.4}] [expr {$yl + 0.9}]
-    rect m1 [expr {$x - 0.4}] $yl [expr {$x + 0.4}] [expr {$yl + 0.9}]
-    cut psc [expr {$x - 0.33}] [expr {$yl + 0.07}] [expr {$x + 0.33}] [expr {$yl + 0.83}]
-    rect m1 [expr {$x - 0.08}] [dict get $ln VSS] [expr {$x + 0.08}] $yl
-    via 1 $x [dict get $ln VSS]
-    span VSS [dict get $ln VSS] $x
+    rect psd [expr {$x - 0.4}] $latch_n [expr {$x + 0.4}] [expr {$latch_n + 0.9}]
+    rect m1 [expr {$x - 0.4}] $latch_n [expr {$x + 0.4}] [expr {$latch_n + 0.9}]
+    cut psc [expr {$x - 0.33}] [expr {$latch_n + 0.07}] [expr {$x + 0.33}] [expr {$latch_n + 0.83}]
+    rect m1 [expr {$x - 0.08}] [dict get $latch_drains_n VSS] [expr {$x + 0.08}] $latch_n
+    via 1 $x [dict get $latch_drains_n VSS]
+    span VSS [dict get $latch_drains_n VSS] $x
 }
 
 # CLOCK COPIES AND TAIL
 # Each inverter has its pMOS under its nMOS on one gate column.
-set vdd1 [list [expr {$yr1 + 0.8}] rail]
-set vss7 [list $yr7 rail]
+set vdd_rail_low [list [expr {$rail_low + 0.8}] rail]
+set vss_rail_n [list $rail_vss rail]
 foreach {p n gxc out in w_p w_n} {
     MK1P MK1N -3.0 CKFB CLKC 1 0.5
     MK2P MK2N -1.8 CKF CKFB 2 1
@@ -235,23 +235,23 @@ foreach {p n gxc out in w_p w_n} {
     MK4P MK4N 3.0 CKS CKSB 0.2 0.5
 } {
     set e [expr {$w_p < 0.3 ? 0.435 : 0.405}]
-    island $p p [expr {$gxc - $e}] $yp $w_p 0.13 [list $out $in VDD] u 5.55
-    island $n n [expr {$gxc - 0.405}] $yn $w_n 0.13 [list $out $in VSS] d 7.95
-    hook strips $p [dict merge $kp [dict create VDD $vdd1]]
-    hook gates $p $kg
-    hook gates $n $kg
-    hook strips $n [dict merge $kn [dict create VSS $vss7]]
+    island $p p [expr {$gxc - $e}] $clock_p $w_p 0.13 [list $out $in VDD] u 5.55
+    island $n n [expr {$gxc - 0.405}] $clock_n $w_n 0.13 [list $out $in VSS] d 7.95
+    hook strips $p [dict merge $clock_drains_p [dict create VDD $vdd_rail_low]]
+    hook gates $p $clock_gates
+    hook gates $n $clock_gates
+    hook strips $n [dict merge $clock_drains_n [dict create VSS $vss_rail_n]]
 }
-island M0 n -0.405 $yn 0.5 0.13 {TAIL CLKC VSS} d 7.95
-hook gates M0 $kg
-hook strips M0 [dict merge $kn [dict create VSS $vss7]]
+island M0 n -0.405 $clock_n 0.5 0.13 {TAIL CLKC VSS} d 7.95
+hook gates M0 $clock_gates
+hook strips M0 [dict merge $clock_drains_n [dict create VSS $vss_rail_n]]
 
-vert CKFB -1.6 [list [dict get $kp CKFB] [dict get $kg CKFB] [dict get $kn CKFB]]
-vert CKSB 1.6 [list [dict get $kp CKSB] [dict get $kg CKSB] [dict get $kn CKSB]]
-vert TAIL 0 [list [dict get $kn TAIL] $tb]
+vert CKFB -1.6 [list [dict get $clock_drains_p CKFB] [dict get $clock_gates CKFB] [dict get $clock_drains_n CKFB]]
+vert CKSB 1.6 [list [dict get $clock_drains_p CKSB] [dict get $clock_gates CKSB] [dict get $clock_drains_n CKSB]]
+vert TAIL 0 [list [dict get $clock_drains_n TAIL] $tail_b]
 foreach s {-1 1} {
-    vert CKF [expr {$s * 2.6}] [list [dict get $kp CKF] [dict get $kn CKF]] 9.6
-    vert CKS [expr {$s * 3.8}] [list [dict get $kp CKS] [dict get $kn CKS]] 2.0
+    vert CKF [expr {$s * 2.6}] [list [dict get $clock_drains_p CKF] [dict get $clock_drains_n CKF]] 9.6
+    vert CKS [expr {$s * 3.8}] [list [dict get $clock_drains_p CKS] [dict get $clock_drains_n CKS]] 2.0
 }
 
 # KICK COMPENSATION CAPS
@@ -260,6 +260,8 @@ foreach s {-1 1} {
     set q [expr {$s < 0 ? 0 : 1}]
     mim [expr {$q ? 2.0 : -4.9}] 3.5 2.9
     mim [expr {$q ? 2.85 : -4.05}] 7.9 1.2
+    # Bottom plate taps (x, via3, via4, plate edge): CKS under CCP2, CKF over CCP1.
+    # Each via4 stays 0.85 um clear of the MiM.
     foreach {x y1 y2 y3} {3.8 2.0 2.5 2.9 2.6 9.6 10.05 9.7} {
         set x [expr {$s * $x}]
         rect m5 [expr {$x - 0.25}] [expr {min($y2, $y3) - 0.3}] [expr {$x + 0.25}] [expr {max($y2, $y3)}]
@@ -267,6 +269,8 @@ foreach s {-1 1} {
         via 3 $x $y1
         via 4 $x $y2
     }
+
+    # Top plate down to the input's vertical through a TopVia1 clear of the Vmim.
     set x [expr {$s * 7.0}]
     rect m5 [expr {$x - 0.6}] 3.8 [expr {$x + 0.6}] 5.6
     rect m4 [expr {$x - 0.2}] 3.5 [expr {$x + 0.2}] 4.35
@@ -285,67 +289,70 @@ foreach s {-1 1} {
 # can cross over it.
 set pairb {TAIL INP DIP INP TAIL INN DIN INN TAIL}
 set paira {TAIL INN DIN INN TAIL INP DIP INP TAIL}
-island ROWB n -1.91 $yb 3 0.5 $pairb d [expr {$yb - 0.25}]
-island ROWA n -1.91 $ya 3 0.5 $paira u [expr {$ya + 3.25}]
-endpoly ROWB -1.91 1.91 $yb 3 0.5 d [expr {$yb - 0.25}]
-endpoly ROWA -1.91 1.91 $ya 3 0.5 u [expr {$ya + 3.25}]
-hook gates ROWB $gb
-hook3 ROWB [dict merge $cc [dict create TAIL $tb]]
-hook strips ROWA $cc
-hook gates ROWA $ga
-vert2 INP 3.1 [list $gy $ga]
-foreach s {-1 1} { vert TAIL [expr {$s * 2.6}] [list $tb [dict get $cc TAIL]] }
+island ROWB n -1.91 $row_b 3 0.5 $pairb d [expr {$row_b - 0.25}]
+island ROWA n -1.91 $row_a 3 0.5 $paira u [expr {$row_a + 3.25}]
+endpoly ROWB -1.91 1.91 $row_b 3 0.5 d [expr {$row_b - 0.25}]
+endpoly ROWA -1.91 1.91 $row_a 3 0.5 u [expr {$row_a + 3.25}]
+hook gates ROWB $gates_b
+hook3 ROWB [dict merge $pair_channel [dict create TAIL $tail_b]]
+hook strips ROWA $pair_channel
+hook gates ROWA $gates_a
+vert2 INP 3.1 [list $input_cross $gates_a]
+foreach s {-1 1} { vert TAIL [expr {$s * 2.6}] [list $tail_b [dict get $pair_channel TAIL]] }
 
 # NEUTRALISERS
 # MXN (gate INN, on DIP) on the left beside its Di, MXP on the right; 1 um fingers
 # on shared strips, gates on the track of the pair's row a.
-island2 MX n -5.80 $yx 1 0.13 {DIP INN DIP INN DIP INN DIP INN DIP INN DIP INN DIP INN DIP INN DIP INN DIP INN DIP} d [expr {$yx - 0.25}]
-hook2 strips MX $qq
+island2 MX n -5.80 $neutraliser_row 1 0.13 {DIP INN DIP INN DIP INN DIP INN DIP INN DIP INN DIP INN DIP INN DIP INN DIP INN DIP} d [expr {$neutraliser_row - 0.25}]
+hook2 strips MX $neutraliser_drains
+
+# The three inner gate pads sit too near the pair's gate vias, so a Metal1 bar
+# joins all ten pads and only the outer seven get a via.
 foreach side {L R} {
     set g $gates(MX$side)
     lassign [lindex $g 0] net a p1 p2
     lassign [lindex $g end] net b
     rect m1 [expr {min($a, $b) - 0.15}] $p1 [expr {max($a, $b) + 0.15}] $p2
     set ::gates(MX$side) [lrange [lsort -real -index 1 $g] [expr {$side eq "L" ? 0 : 3}] [expr {$side eq "L" ? 6 : 9}]]
-    hook gates MX$side $ga
+    hook gates MX$side $gates_a
 }
 
 # OUTPUT LATCH AND DI PRIME INVERTERS
 # One gate channel serves both rows: the nMOS gates come up to their tracks, the
 # pMOS gates down to theirs, and no two stubs of different nets share a column.
-island2 N03 n -5.3 $yl 0.3 0.13 {VSS DIP DIPB} u $npad
-island2 N2 n -2.13 $yl 2 0.13 {SWN DIPB VSS DIPB SWN OUTP OUTN} u $npad
-island2 P05 p -1.62 $yq 0.5 0.13 {SWN DIPB VDD DIPB OUTN} d $ppad
-island2 P1 p -5.58 $yq 1 0.13 {DIP CLKC VDD DIP DIPB DIP VDD DIP DIPB DIP VDD OUTP OUTN} d $ppad
+island2 N03 n -5.3 $latch_n 0.3 0.13 {VSS DIP DIPB} u $pad_n
+island2 N2 n -2.13 $latch_n 2 0.13 {SWN DIPB VSS DIPB SWN OUTP OUTN} u $pad_n
+island2 P05 p -1.62 $latch_p 0.5 0.13 {SWN DIPB VDD DIPB OUTN} d $pad_p
+island2 P1 p -5.58 $latch_p 1 0.13 {DIP CLKC VDD DIP DIPB DIP VDD DIP DIPB DIP VDD OUTP OUTN} d $pad_p
 foreach i {N03 N2} {
-    hook2 strips $i $ln
-    hook2 gates $i [dict merge $lgm $lgn]
+    hook2 strips $i $latch_drains_n
+    hook2 gates $i [dict merge $latch_gates $gates_n]
 }
 foreach i {P05 P1} {
-    hook2 strips $i [dict merge $lp [dict create VDD [list $yr19 rail]]]
-    hook2 gates $i [dict merge $lgm $lgp]
+    hook2 strips $i [dict merge $latch_drains_p [dict create VDD [list $rail_high rail]]]
+    hook2 gates $i [dict merge $latch_gates $gates_p]
 }
 
 # The precharge drain reaches Di's vertical in Metal2 across the pMOS row.
-set yj [expr {$yq + 0.5}]
+set jog [expr {$latch_p + 0.5}]
 foreach s {-1 1} n {DIP DIN} {
     set x [expr {$s * 5.43}]
-    via 1 $x $yj
-    span $n $yj $x
+    via 1 $x $jog
+    span $n $jog $x
 }
 
 # VERTICALS
 # Left side; each has its mirror with the nets swapped. Di and the inputs cross
 # in the pair's channels, the outputs in the latch's.
-vert2 INP -7.0 [list $gb $gy] 3.7
-vert2 DIP -6.0 [list $cc $qq $lgn $lgp [dict create DIP $yj DIN $yj]]
-vert2 CLKC -4.6 [list $kg $lgm]
-vert2 VSS -7.6 [list $r7 $ln]
-vert2 VDD -8.2 [list $r1 $r19]
-vert2 DIPB -3.9 [list $ln $lgm $lp]
-vert2 SWN -2.2 [list $ln $lp]
-vert2 OUTN -3.0 [list $ln $lp]
-vert2 OUTP -1.0 [list $ln $lgm]
+vert2 INP -7.0 [list $gates_b $input_cross] 3.7
+vert2 DIP -6.0 [list $pair_channel $neutraliser_drains $gates_n $gates_p [dict create DIP $jog DIN $jog]]
+vert2 CLKC -4.6 [list $clock_gates $latch_gates]
+vert2 VSS -7.6 [list $vss_rail $latch_drains_n]
+vert2 VDD -8.2 [list $vdd_low $vdd_high]
+vert2 DIPB -3.9 [list $latch_drains_n $latch_gates $latch_drains_p]
+vert2 SWN -2.2 [list $latch_drains_n $latch_drains_p]
+vert2 OUTN -3.0 [list $latch_drains_n $latch_drains_p]
+vert2 OUTP -1.0 [list $latch_drains_n $latch_gates]
 
 # METAL2 TRACKS AND CUTS
 foreach k [array names spans] {
@@ -363,7 +370,7 @@ foreach {net layer x y} {
     CLKC m3 -4.6 20.0  INP m3 -7.0 20.0  INN m3 7.0 20.0  DIP m3 -6.0 30.0  DIN m3 6.0 30.0
     OUTP m3 3.0 32.0  OUTN m3 -3.0 32.0  VDD m3 -8.2 20.0  VSS m3 -7.6 20.0
 } {
-    box [g $x]um [g $y]um [g $x]um [g $y]um
+    box [grid $x]um [grid $y]um [grid $x]um [grid $y]um
     label $net c $layer
     port make [incr i]
 }
@@ -371,7 +378,7 @@ foreach {net layer x y} {
     TAIL m3 0 11.0  DIPB m3 -3.9 32.0  DINB m3 3.9 32.0  SWN m3 -2.2 32.0  SWP m3 2.2 32.0
     CKF m3 -2.6 8.0  CKS m3 -3.8 8.0  CKFB m3 -1.6 8.0  CKSB m3 1.6 8.0
 } {
-    box [g $x]um [g $y]um [g $x]um [g $y]um
+    box [grid $x]um [grid $y]um [grid $x]um [grid $y]um
     label $net c $layer
 }
 
