@@ -177,6 +177,7 @@ proc tracks {y0 nets} {
 }
 
 # FLOORPLAN (bottom to top)
+# Metal2 tracks beside a Di track are kept 0.6 um away instead of 0.22 um.
 set half_width 8.6
 set rail_low 0.0
 set clock_drains_p [tracks 1.2 {CKFB CKF CKSB CKS}]
@@ -188,19 +189,19 @@ set rail_vss 12.05
 set gates_b [tracks 13.25 {{INP INN}}]
 set row_b 14.16
 set tail_b [expr {$row_b + 3.4}]
-set pair_channel [tracks [expr {$tail_b + 0.52}] {DIN DIP TAIL}]
-set row_a [expr {$tail_b + 2.0}]
+set pair_channel [dict create DIN [expr {$tail_b + 0.8}] DIP [expr {$tail_b + 1.32}] TAIL [expr {$tail_b + 2.12}]]
+set row_a [expr {$tail_b + 2.56}]
 set input_cross [tracks [expr {$row_a + 3.95}] {INP INN}]
 set gates_a [tracks [expr {$row_a + 4.99}] {{INN INP}}]
 set neutraliser_row [expr {$row_a + 5.9}]
 set neutraliser_drains [tracks [expr {$neutraliser_row + 1.4}] {{DIP DIN}}]
-set latch_drains_n [tracks [expr {$neutraliser_row + 1.92}] {{SWN SWP} VSS OUTP OUTN {DIPB DINB}}]
-set latch_n [expr {$neutraliser_row + 4.48}]
+set latch_drains_n [tracks [expr {$neutraliser_row + 2.3}] {{SWN SWP} VSS OUTP OUTN {DIPB DINB}}]
+set latch_n [expr {$neutraliser_row + 4.86}]
 set pad_n [expr {$latch_n + 2.25}]
 set gates_n [tracks [expr {$pad_n + 0.7}] {{DIP DIN}}]
 set latch_gates [tracks [expr {$pad_n + 1.22}] {CLKC {OUTP OUTN} {DIPB DINB}}]
-set gates_p [tracks [expr {$pad_n + 2.78}] {{DIP DIN}}]
-set pad_p [expr {$pad_n + 3.46}]
+set gates_p [tracks [expr {$pad_n + 3.16}] {{DIP DIN}}]
+set pad_p [expr {$pad_n + 3.84}]
 set latch_p [expr {$pad_p + 0.25}]
 set latch_drains_p [tracks [expr {$latch_p + 1.4}] {{DIPB DINB} {SWN SWP} {OUTN OUTP}}]
 set rail_high [expr {$latch_p + 2.83}]
