@@ -6,8 +6,7 @@ import pya
 view = pya.LayoutView()
 view.load_layout(gds, 0)
 lyp = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
-if os.path.exists(lyp):
-    view.load_layer_props(lyp)
+view.load_layer_props(lyp)
 view.set_config("background-color", "#000000")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
