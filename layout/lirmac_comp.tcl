@@ -194,9 +194,9 @@ set row_a [expr {$tail_b + 2.56}]
 set input_cross [tracks [expr {$row_a + 3.95}] {INP INN}]
 set gates_a [tracks [expr {$row_a + 4.99}] {{INN INP}}]
 set neutraliser_row [expr {$row_a + 5.9}]
-set neutraliser_drains [tracks [expr {$neutraliser_row + 1.4}] {{DIP DIN}}]
-set latch_drains_n [tracks [expr {$neutraliser_row + 2.3}] {{SWN SWP} VSS OUTP OUTN {DIPB DINB}}]
-set latch_n [expr {$neutraliser_row + 4.86}]
+set neutraliser_tap [tracks [expr {$neutraliser_row + 1.58}] {{DIP DIN}}]
+set latch_drains_n [tracks [expr {$neutraliser_row + 1.9}] {{SWN SWP} VSS OUTP OUTN {DIPB DINB}}]
+set latch_n [expr {$neutraliser_row + 4.46}]
 set pad_n [expr {$latch_n + 2.25}]
 set gates_n [tracks [expr {$pad_n + 0.7}] {{DIP DIN}}]
 set latch_gates [tracks [expr {$pad_n + 1.22}] {CLKC {OUTP OUTN} {DIPB DINB}}]
@@ -305,7 +305,17 @@ foreach s {-1 1} { vert TAIL [expr {$s * 2.6}] [list $tail_b [dict get $pair_cha
 # MXN (gate INN, on DIP) on the left beside its Di, MXP on the right; 1 um fingers
 # on shared strips, gates on the track of the pair's row a.
 island2 MX n -5.80 $neutraliser_row 1 0.13 {DIP INN DIP INN DIP INN DIP INN DIP INN DIP INN DIP INN DIP INN DIP INN DIP INN DIP} d [expr {$neutraliser_row - 0.25}]
-hook2 strips MX $neutraliser_drains
+
+# A Metal1 bar along the strip ends joins each neutraliser's drains to Di's vertical.
+foreach side {L R} s {-1 1} {
+    set xs {}
+    foreach item $strips(MX$side) { lappend xs [lindex $item 1] }
+    set x [expr {$s * 6.0}]
+    set y [expr {$neutraliser_row + 1.13}]
+    rect m1 [expr {min($x, [tcl::mathfunc::min {*}$xs]) - 0.15}] [expr {$y - 0.15}] [expr {max($x, [tcl::mathfunc::max {*}$xs]) + 0.15}] [expr {$y + 0.15}]
+    via 1 $x $y
+    rect m2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [dict get $neutraliser_tap DIP]
+}
 
 # The three inner gate pads sit too near the pair's gate vias, so a Metal1 bar
 # joins all ten pads and only the outer seven get a via.
@@ -346,7 +356,7 @@ foreach s {-1 1} n {DIP DIN} {
 # Left side; each has its mirror with the nets swapped. Di and the inputs cross
 # in the pair's channels, the outputs in the latch's.
 vert2 INP -7.0 [list $gates_b $input_cross] 3.7
-vert2 DIP -6.0 [list $pair_channel $neutraliser_drains $gates_n $gates_p [dict create DIP $jog DIN $jog]]
+vert2 DIP -6.0 [list $pair_channel $neutraliser_tap $gates_n $gates_p [dict create DIP $jog DIN $jog]]
 vert2 CLKC -4.6 [list $clock_gates $latch_gates]
 vert2 VSS -7.6 [list $vss_rail $latch_drains_n]
 vert2 VDD -8.2 [list $vdd_low $vdd_high]
