@@ -177,7 +177,9 @@ proc tracks {y0 nets} {
 }
 
 # FLOORPLAN (bottom to top)
-# Metal2 tracks beside a Di track are kept 0.6 um away instead of 0.22 um.
+# Metal2 tracks beside a Di track are kept 0.6 um away instead of 0.22 um. The
+# output crossing has a VSS track on each side, so OUTP and OUTN see the same
+# neighbours.
 set half_width 8.6
 set rail_low 0.0
 set clock_drains_p [tracks 1.2 {CKFB CKF CKSB CKS}]
@@ -195,8 +197,9 @@ set input_cross [tracks [expr {$row_a + 3.95}] {INP INN}]
 set gates_a [tracks [expr {$row_a + 4.99}] {{INN INP}}]
 set neutraliser_row [expr {$row_a + 5.9}]
 set neutraliser_tap [tracks [expr {$neutraliser_row + 1.58}] {{DIP DIN}}]
-set latch_drains_n [tracks [expr {$neutraliser_row + 1.9}] {{SWN SWP} VSS OUTP OUTN {DIPB DINB}}]
-set latch_n [expr {$neutraliser_row + 4.46}]
+set latch_drains_n [tracks [expr {$neutraliser_row + 1.9}] {{SWN SWP} VSS OUTP OUTN SHIELD {DIPB DINB}}]
+set shield [dict create VSS [dict get $latch_drains_n SHIELD]]
+set latch_n [expr {$neutraliser_row + 4.98}]
 set pad_n [expr {$latch_n + 2.25}]
 set gates_n [tracks [expr {$pad_n + 0.7}] {{DIP DIN}}]
 set latch_gates [tracks [expr {$pad_n + 1.22}] {CLKC {OUTP OUTN} {DIPB DINB}}]
@@ -358,7 +361,7 @@ foreach s {-1 1} n {DIP DIN} {
 vert2 INP -7.0 [list $gates_b $input_cross] 3.7
 vert2 DIP -6.0 [list $pair_channel $neutraliser_tap $gates_n $gates_p [dict create DIP $jog DIN $jog]]
 vert2 CLKC -4.6 [list $clock_gates $latch_gates]
-vert2 VSS -7.6 [list $vss_rail $latch_drains_n]
+vert2 VSS -7.6 [list $vss_rail $latch_drains_n $shield]
 vert2 VDD -8.2 [list $vdd_low $vdd_high]
 vert2 DIPB -3.9 [list $latch_drains_n $latch_gates $latch_drains_p]
 vert2 SWN -2.2 [list $latch_drains_n $latch_drains_p]
