@@ -197,36 +197,29 @@ set input_cross [tracks [expr {$row_a + 3.95}] {INP INN}]
 set gates_a [tracks [expr {$row_a + 4.99}] {{INN INP}}]
 set neutraliser_row [expr {$row_a + 5.9}]
 set neutraliser_tap [tracks [expr {$neutraliser_row + 1.58}] {{DIP DIN}}]
-set latch_drains_n [tracks [expr {$neutraliser_row + 1.9}] {{SWN SWP} VSS OUTP OUTN SHIELD {DIPB DINB}}]
+set rail_mid [expr {$neutraliser_row + 1.9}]
+set latch_drains_p [tracks [expr {$rail_mid + 1.2}] {{SWN SWP} {DIPB DINB} {OUTN OUTP}}]
+set latch_p [expr {$rail_mid + 2.69}]
+set pad_p [expr {$latch_p + 1.25}]
+set gates_di [tracks [expr {$pad_p + 0.7}] {{DIP DIN}}]
+set latch_gates [dict merge [tracks [expr {$pad_p + 1.52}] {CLKC}] [tracks [expr {$pad_p + 2.34}] {{DIPB DINB} {OUTP OUTN}}]]
+set pad_n [expr {$pad_p + 3.52}]
+set latch_n [expr {$pad_n + 0.25}]
+set latch_drains_n [tracks [expr {$latch_n + 2.4}] {{DIPB DINB} {SWN SWP} VSS OUTP OUTN SHIELD}]
 set shield [dict create VSS [dict get $latch_drains_n SHIELD]]
-set latch_n [expr {$neutraliser_row + 4.98}]
-set pad_n [expr {$latch_n + 2.25}]
-set gates_n [tracks [expr {$pad_n + 0.7}] {{DIP DIN}}]
-set latch_gates [tracks [expr {$pad_n + 1.22}] {CLKC {OUTP OUTN} {DIPB DINB}}]
-set gates_p [tracks [expr {$pad_n + 3.16}] {{DIP DIN}}]
-set pad_p [expr {$pad_n + 3.84}]
-set latch_p [expr {$pad_p + 0.25}]
-set latch_drains_p [tracks [expr {$latch_p + 1.4}] {{DIPB DINB} {SWN SWP} {OUTN OUTP}}]
-set rail_high [expr {$latch_p + 2.83}]
+set rail_high [expr {[dict get $latch_drains_n SHIELD] + 0.5}]
 set vdd_low [dict create VDD [expr {$rail_low + 0.55}]]
 set vss_rail [dict create VSS [expr {$rail_vss + 0.55}]]
-set vdd_high [dict create VDD [expr {$rail_high + 0.55}]]
+set vdd_mid [dict create VDD [expr {$rail_mid + 0.55}]]
+set vss_high [dict create VSS [expr {$rail_high + 0.55}]]
 
 # WELLS AND TAPS
 rect nwell [expr {-$half_width - 0.3}] -0.4 [expr {$half_width + 0.3}] 5.7
-rect nwell [expr {-$half_width - 0.3}] [expr {$latch_p - 0.45}] [expr {$half_width + 0.3}] [expr {$rail_high + 1.2}]
+rect nwell [expr {-$half_width - 0.3}] [expr {$rail_mid - 0.4}] [expr {$half_width + 0.3}] [expr {$latch_p + 1.4}]
 rail -$half_width $half_width $rail_low nsd
 rail -$half_width $half_width $rail_vss psd
-rail -$half_width $half_width $rail_high nsd
-foreach s {-1 1} {
-    set x [expr {$s * 3.7}]
-    rect psd [expr {$x - 0.4}] $latch_n [expr {$x + 0.4}] [expr {$latch_n + 0.9}]
-    rect m1 [expr {$x - 0.4}] $latch_n [expr {$x + 0.4}] [expr {$latch_n + 0.9}]
-    cut psc [expr {$x - 0.33}] [expr {$latch_n + 0.07}] [expr {$x + 0.33}] [expr {$latch_n + 0.83}]
-    rect m1 [expr {$x - 0.08}] [dict get $latch_drains_n VSS] [expr {$x + 0.08}] $latch_n
-    via 1 $x [dict get $latch_drains_n VSS]
-    span VSS [dict get $latch_drains_n VSS] $x
-}
+rail -$half_width $half_width $rail_mid nsd
+rail -$half_width $half_width $rail_high psd
 
 # CLOCK COPIES AND TAIL
 # Each inverter has its pMOS under its nMOS on one gate column.
@@ -332,19 +325,21 @@ foreach side {L R} {
 }
 
 # OUTPUT LATCH AND DI PRIME INVERTERS
-# One gate channel serves both rows: the nMOS gates come up to their tracks, the
-# pMOS gates down to theirs, and no two stubs of different nets share a column.
-island2 N03 n -5.3 $latch_n 0.3 0.13 {VSS DIP DIPB} u $pad_n
-island2 N2 n -2.13 $latch_n 2 0.13 {SWN DIPB VSS DIPB SWN OUTP OUTN} u $pad_n
-island2 P05 p -1.62 $latch_p 0.5 0.13 {SWN DIPB VDD DIPB OUTN} d $pad_p
-island2 P1 p -5.58 $latch_p 1 0.13 {DIP CLKC VDD DIP DIPB DIP VDD DIP DIPB DIP VDD OUTP OUTN} d $pad_p
-foreach i {N03 N2} {
-    hook2 strips $i $latch_drains_n
-    hook2 gates $i [dict merge $latch_gates $gates_n]
+# The pMOS row sits below the nMOS row, next to the neutralisers, so that Di ends
+# at the lowest track of the shared gate channel. The pMOS gates come up to their
+# tracks, the nMOS gates down to theirs, and no two stubs of different nets share
+# a column. M6's gate is on the column of one of M5's, so both reach Di's track.
+island2 P1 p -5.58 $latch_p 1 0.13 {DIP CLKC VDD DIP DIPB DIP VDD DIP DIPB DIP VDD OUTP OUTN} u $pad_p
+island2 P05 p -1.62 $latch_p 0.5 0.13 {SWN DIPB VDD DIPB OUTN} u $pad_p
+island2 N03 n -5.07 $latch_n 0.3 0.13 {VSS DIP DIPB} d $pad_n
+island2 N2 n -2.13 $latch_n 2 0.13 {SWN DIPB VSS DIPB SWN OUTP OUTN} d $pad_n
+foreach i {P1 P05} {
+    hook2 strips $i [dict merge $latch_drains_p [dict create VDD [list [expr {$rail_mid + 0.8}] rail]]]
+    hook2 gates $i [dict merge $latch_gates $gates_di]
 }
-foreach i {P05 P1} {
-    hook2 strips $i [dict merge $latch_drains_p [dict create VDD [list $rail_high rail]]]
-    hook2 gates $i [dict merge $latch_gates $gates_p]
+foreach i {N03 N2} {
+    hook2 strips $i [dict merge $latch_drains_n [dict create VSS [list $rail_high rail]]]
+    hook2 gates $i [dict merge $latch_gates $gates_di]
 }
 
 # The precharge drain reaches Di's vertical in Metal2 across the pMOS row.
@@ -359,10 +354,10 @@ foreach s {-1 1} n {DIP DIN} {
 # Left side; each has its mirror with the nets swapped. Di and the inputs cross
 # in the pair's channels, the outputs in the latch's.
 vert2 INP -7.0 [list $gates_b $input_cross] 3.7
-vert2 DIP -6.0 [list $pair_channel $neutraliser_tap $gates_n $gates_p [dict create DIP $jog DIN $jog]]
+vert2 DIP -6.0 [list $pair_channel $neutraliser_tap [dict create DIP $jog DIN $jog] $gates_di]
 vert2 CLKC -4.6 [list $clock_gates $latch_gates]
-vert2 VSS -7.6 [list $vss_rail $latch_drains_n $shield]
-vert2 VDD -8.2 [list $vdd_low $vdd_high]
+vert2 VSS -7.6 [list $vss_rail $latch_drains_n $shield $vss_high]
+vert2 VDD -8.2 [list $vdd_low $vdd_mid]
 vert2 DIPB -3.9 [list $latch_drains_n $latch_gates $latch_drains_p]
 vert2 SWN -2.2 [list $latch_drains_n $latch_drains_p]
 vert2 OUTN -3.0 [list $latch_drains_n $latch_drains_p]
