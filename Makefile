@@ -10,7 +10,7 @@ LAYOUTS    := $(DRAWN:%=build/layout/%.gds)
 CONFIGS    := $(wildcard signoff/*.toml)
 CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all schematics netlist layout column check test signoff pending review crossings mismatch-column walk clean
+.PHONY: all schematics netlist layout plots column check test signoff pending review crossings mismatch-column walk clean
 all: netlist
 
 netlist: $(NETLISTS)
@@ -42,6 +42,10 @@ build/layout/%.gds: layout/%.tcl
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null || true
 	@test -s $@ || { echo "magic wrote no layout for $*"; tail -20 build/layout/$*.log; exit 1; }
+
+# Layout pictures for the docs, from the built GDS.
+plots: layout
+	for c in $(DRAWN); do klayout -zz -r layout/plot.py -rd gds=build/layout/$$c.gds -rd png=doc/$${c}_layout.png; done
 
 column: netlist layout
 	signoff sim signoff/lirmac.toml column --corner tt

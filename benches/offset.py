@@ -8,6 +8,7 @@ import comp_lib as cl  # noqa: E402
 
 TRIM_VDD, TRIM_TEMP = 1.2, 27.0
 MID_CODE = 16
+TOL = 25e-6         # bisection resolution, 0.5 % of the 5 mV row
 WEIGHT_TOL = 40e-6
 
 
@@ -26,7 +27,7 @@ def main(argv):
         return cl.Comparator(env['SIGNOFF_HEADER'], env['SIGNOFF_NETLIST'], wd, vdd=vdd, temp=temp, vos=vos)
 
     if a.mode == 'raw':
-        off = comp('raw', env['vdd'], env['temp']).offset_near(MID_CODE, 0.0, 15e-3)
+        off = comp('raw', env['vdd'], env['temp']).offset_near(MID_CODE, 0.0, 15e-3, tol=TOL)
         print('offset_mv = %.4f' % (off * 1e3))
         print('code = %d' % MID_CODE)
     elif a.mode == 'codes':
@@ -41,9 +42,9 @@ def main(argv):
     else:
         s = comp('search', TRIM_VDD, TRIM_TEMP)
         code = s.search()
-        off_search = s.offset_near(code, 0.0, 3e-3)
+        off_search = s.offset_near(code, 0.0, 3e-3, tol=TOL)
         u = comp('use', env['vdd'], env['temp'])
-        off = u.offset_near(code, off_search, 6e-3)
+        off = u.offset_near(code, off_search, 6e-3, tol=TOL)
         nxt = code + 1 if code < 31 else code - 1
 
         # trim weight: one code moves the trip by about a step
@@ -53,7 +54,7 @@ def main(argv):
             off2 = u.offset(nxt, lo=off - 6e-3, hi=off + 1e-3, tol=WEIGHT_TOL)
         step = (off2 - off) / (nxt - code)
         r = comp('recheck', TRIM_VDD, TRIM_TEMP)
-        off_again = r.offset(code, lo=off_search - 0.5e-3, hi=off_search + 0.5e-3)
+        off_again = r.offset(code, lo=off_search - 0.5e-3, hi=off_search + 0.5e-3, tol=TOL)
         print('code = %d' % code)
         print('saturated = %d' % (1 if code in (0, 31) else 0))
         print('offset_trim_point_mv = %.4f' % (off_search * 1e3))
@@ -63,7 +64,8 @@ def main(argv):
         print('walk_mv = %.4f' % ((off - off_search) * 1e3))
         print('step_mv = %.4f' % (step * 1e3))
         print('offset_mv = %.4f' % (abs(off) * 1e3))
-        if abs(off_again - off_search) > 12e-6:
+        # Two bisections of one draw agree within one resolution step.
+        if abs(off_again - off_search) > TOL + 2e-6:
             raise cl.BenchError('the 1.2 V, 27 C offset differs between phases by %.1f uV' % (abs(off_again - off_search) * 1e6))
     print('echo: schematic, %d ngspice runs in %.1f s' % (cl.RUNS, time.time() - t0))
 

@@ -54,15 +54,22 @@ XF6   fbn f5 VDD VSS sg13g2_dlygate4sd2_1
 XFB   fb fbn VDD VSS sg13g2_inv_1
 
 * DECISION
-* One inv_1 on each comparator output is the only load it sees.
+* Each comparator output sees an inv_1, a nand2_1 and a nand2_2 input, the same
+* on both sides, so the latch's two nodes are loaded alike.
 XOPB  opb OUTP VDD VSS sg13g2_inv_1
 XONB  onb OUTN VDD VSS sg13g2_inv_1
 XDEC  decn opb onb VDD VSS sg13g2_xnor2_1
 
 * DOUT LATCH
-XSRQ  q opb qb VDD VSS sg13g2_nor2_1
-XSRQB qb onb q VDD VSS sg13g2_nor2_1
-XDOUT DOUT q VDD VSS sg13g2_buf_1
+* NAND SR latch straight on the comparator's outputs, which rest high in reset.
+* DOUT is a second copy of q's gate, so it rises one gate after OUTN falls and
+* falls two after OUTP falls, and the pin's load stays off the latch.
+XSRQ  q OUTN qb VDD VSS sg13g2_nand2_1
+XSRQB qb OUTP q VDD VSS sg13g2_nand2_1
+* nand2_2: drives the 10 fF pin load
+XDOUT DOUT OUTN qb VDD VSS sg13g2_nand2_2
+* dummy, output held high: OUTP's match of XDOUT's input
+XDUM  dum OUTP lo VDD VSS sg13g2_nand2_2
 
 * INPUT LATCH CLOCKS
 * G and H come from a cross-coupled NAND pair per group, so they overlap high

@@ -1,21 +1,5 @@
 #!/usr/bin/env python3
-"""Type out xschem/lirmac_prech.sch, the precharge network of the column.
-
-Run from the project root: python3 tools/gen_prech.py
-Ports PHS PHSB PHB PHBB VCM SUM REF BP0 .. BP15 RWL0 .. RWL15 VDD VSS.
-Per bottom plate BP[i]: a PMOS precharge to VDD gated by PHBB (on while
-PHB = 1), a hold PMOS from VDD gated by RWL[i] (on while the row is not
-selected, so a plate that cannot be discharged this cycle sits on VDD
-through the strobe and decision, behind the same impedance as a threshold
-plate on VDD), and a half-latch keeper (weak PMOS
-from VDD gated by an inverter of BP[i]) that holds a selected plate whose
-cell stores 0 at VDD through evaluate (R2).
-Matched transmission gates VCM -> SUM and VCM -> REF (PHS/PHSB, a phase
-of their own ahead of PHB, R3). REF's replica load (R4): 16 Cu on VDD,
-15 Cu and a half unit on VSS, each plate behind a copy of the device that
-drives SUM's plates (hold PMOS to VDD, read stack to VSS), and a dummy of
-SUM's wire.
-"""
+"""Type out xschem/lirmac_prech.sch, the precharge network of the column."""
 import os
 import sys
 

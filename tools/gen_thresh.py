@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""Type out xschem/lirmac_thresh.sch, the threshold array of the column.
-
-Run from the project root: python3 tools/gen_thresh.py
-Ports TE0 TE1 TE2 TE3 TEH SUM VDD VSS. 1, 2, 4 and 8 unit capacitors (one
-cap_cmim each, no m=) and a half unit, top plates on SUM; each group's bottom
-plate is driven 0 -> VDD by its TE bit through two inverters in the cell.
-"""
+"""Type out xschem/lirmac_thresh.sch, the threshold array of the column."""
 import os
 import sys
 

@@ -1,11 +1,4 @@
-"""Type out an xschem schematic of kit devices joined by wires.
-
-Used by the scripts that write a regular array cell (tools/gen_prech.py,
-tools/gen_thresh.py). Devices are placed at grid positions and every
-placement returns the absolute positions of the symbol's pins, so that the
-script draws its nets as wires between them. Ports are ipin/opin/iopin
-symbols whose order in the file is the subcircuit's port order.
-"""
+"""Type out an xschem schematic of kit devices joined by wires."""
 
 # pin offsets from the instance origin of the unrotated kit symbols
 NMOS_PINS = {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)}

@@ -145,3 +145,69 @@ column runs at ss and sf; watched, not changed.
 **L7. Simulation time of the whole macro.** With `.tran 20p` ngspice capped the step at 20 ps;
 an explicit largest step of 1 ns halved the run time. About 0.7 s of CPU per simulated ns at tt:
 the column deck takes about 30 minutes a corner, single-threaded.
+
+**L8. The column deck took 40 minutes at ss, -40 C, longer than CI's whole budget.** The run's
+own statistics on the first 300 ns (`rusage all`, reltol 1e-3) showed the cause: the same number
+of Newton iterations as at tt (13,996 against 13,749), but 68.9 s of Sparse 1.3's factorisation
+against 2.2 s at tt, as small pivots at -40 C forced it to pivot again. Fix: the column, power and
+kickback decks select KLU (`.options klu`): 47 s for the same 300 ns, factorisation 1.5 s. The
+whole column at ss then takes 13.2 minutes at reltol 1e-4 with 0 errors and a margin of 14.33 mV
+(14.3 mV before). ngspice's default reltol (1e-3) was tried first: at tt it gave the same
+decisions and a margin within 0.01 mV in a third of the time, but at ss it stopped at 536 ns
+(Sparse) and 556 ns (KLU) with "timestep too small" on VDD, and on the kickback deck at ff it
+moved the figure from 1.95 to 1.73 mV. reltol=3e-4 ran through 620 ns at ss; abstol 1e-10 did
+too, but loosens the current balance of the floating summing line. So reltol stays 1e-4 and only
+the solver changed. KLU and Sparse gave the kickback figures to the last digit (1.9527 and
+1.8744 mV at ff) and the power figure within 0.05 %. All runs `signoff sim` of the named bench,
+schematic.
+
+**L9. DOUT was valid 2.62 ns after CLK fall at ss, 1.0 V, -40 C, past the 2.5 ns of the pin
+contract (the plan, section 2); the column bench counted 25 errors.** Cause: the extracted
+comparator decides about 0.3 ns later than the schematic one, and DOUT was five gates behind the
+comparator's outputs (inverter, NOR SR latch, its other side, buffer). Fix: a NAND SR latch on
+the comparator's outputs themselves (they rest high in reset), and DOUT from a second, larger
+copy of q's gate, so DOUT rises one gate after OUTN falls and falls two after OUTP falls; a dummy
+nand2_2 with its output held high keeps OUTP's load equal to OUTN's. From CLK fall, on a short
+scratch deck of the column's first decisions, not committed (extracted comparator and trim,
+`signoff sim` at each corner), DOUT rise / fall in ns:
+
+| ctrl | ss, 1.0 V, -40 C | sf, 1.0 V, -40 C | tt, 1.2 V, 27 C | ff, 1.32 V, 125 C |
+|---|---|---|---|---|
+| NOR SR latch, buf_1 (before) | 2.62 (rise) | | | |
+| NAND SR latch, inv_1 on qb | 2.459 / 2.278 | 1.881 / 1.738 | 1.139 / 1.062 | 0.824 / 0.773 |
+| the same, CLKC from one nor2_2 without buffer | 2.445 / 2.267 | | 1.129 / 1.052 | 0.808 / 0.756 |
+| NAND SR latch, DOUT a nand2_1 copy of q | 2.230 / 2.366 | 1.698 / 1.815 | | |
+| NAND SR latch, DOUT a nand2_2 copy of q (kept) | 2.203 / 2.326 | 1.680 / 1.779 | 1.017 / 1.085 | 0.736 / 0.791 |
+
+CLKC without its buffer rose 0.11 ns sooner but with a slower edge, and the comparator took
+0.10 ns longer, so the clock path stayed as it was. The whole column at ss and sf with the kept
+netlist: @L9COL@.
+
+## Layout (lirmac_comp, lirmac_trim)
+
+**Y1. The first clean comparator layout was 0.4 ns slow: 2.20 ns at ss, 1.0 V, -40 C.** Cause:
+17 fF of wiring on each Di node (the delay rises about 25 ps a femtofarad of Di, 11.5 on Di',
+7.8 on the tail), and dummy fingers that shared the tail's diffusion, which LVS drops but the
+simulation keeps. Fix: each neutraliser on its own Di side, Di verticals spread with 0.6 um gaps
+to their Metal2 neighbours, dummies as poly on field oxide, the latch rearranged: 7.6 fF on each
+Di and 1.823 ns (`signoff sim signoff/lirmac_core.toml delay --corner ss`, extracted comparator,
+trim schematic).
+
+**Y2. DIP, DIN and TAIL shorted in the first LVS.** Metal2 landing pads inside the pair's second
+row were drawn as a track and joined the whole row. Found with Magic's `select short`; the pads
+are drawn as pads.
+
+**Y3. The extracted trim step is 0.48 to 0.50 mV at tt, 1.2 V, 27 C, against 0.79 mV on the
+schematic.** Magic gives every extracted device pre_layout=0, which in the kit's model shortens
+the overlap and charge lengths: 16 units switch 2.29 fF extracted against 3.49 fF on the
+schematic. The trim's own Di wiring (4.9 fF a side after moving the buses away from the join
+bars, 6.1 fF before) is a small part. Wider units restore the step but load Di, and Di sets the
+delay at 25 ps a femtofarad (Y1).
+
+**Y4. (script) Traps of Magic's IHP technology met while drawing.** The GDS top cell took the
+path given to `save`, so the GDS is written first; via layers must be drawn 0.20 um, not 0.19;
+labels on a rail landed on the tie contacts and had to be placed off them; the kit's cap_cmim
+generator refuses sides under 2 um, so the 1.2 um compensation MIMs are drawn from device layers.
+DRC faults fixed on the way: NW.e (tie strip 0.1 um from the well edge), M3.d and M2.d (minimum
+area of short pads and tracks), M1.b and V1.b (via pads too close), M2.b (a pad beside the next T
+line), and one OUTN to VSS short from a shield track on the output's height.

@@ -8,7 +8,7 @@ sg13g2_dlygate4sd3_1 (D) later, make every phase:
 |---|---|
 | CLK rises | input latches (IN, THR, TEST) close; RUN is set; PHS opens, PHB D + dB later, PHE 2 D later (RWL[i] = IN[i] & PHE, TE[k] = THR[k] & PHE, TEH = PHE) |
 | CLK falls | CLKC = !CLK & !PHS rises: the strobe. Nothing else moves |
-| decision | DOUT is taken by an SR latch straight from the comparator's outputs; DONE clears RUN; PHE falls at once, PHB D + dB later, PHS 2 D later, CLKC one gate after PHS, and the input latches open with it |
+| decision | DOUT is taken by a NAND SR latch straight on the comparator's outputs, DOUT from a second copy of its set gate (design note L9); DONE clears RUN; PHE falls at once, PHB D + dB later, PHS 2 D later, CLKC one gate after PHS, and the input latches open with it |
 
 dB is two buf_1 on PHB's path only, which moves PHB's edges away from the slower PHE path. DONE is
 released only when the comparator is back in reset (CLKC low, OUTP = OUTN = VDD). In TEST, PHE is

@@ -1,0 +1,48 @@
+# Layout notes: lirmac_comp and lirmac_trim
+
+Both cells are drawn by one Magic Tcl script each (`layout/lirmac_comp.tcl`,
+`layout/lirmac_trim.tcl`), which paints Magic's device layers and the wires of the cell and writes
+`build/layout/CELL.gds`. Neither uses the kit's generators: the cap_cmim generator refuses sides
+under 2 um, and the trim needs columns of separate unit islands under one gate. `make plots`
+draws the pictures below from the built GDS. Every figure here is from
+`signoff run signoff/lirmac_core.toml` or `signoff sim` on the extracted netlists (Magic,
+capacitance only), unless it says otherwise.
+
+| cell | size | DRC | LVS | wiring |
+|---|---|---|---|---|
+| lirmac_comp | 17.80 x 42.33 um, 753.5 um2 | no violation | 33 devices and 9 ports match | 93.2 fF |
+| lirmac_trim | 43.8 x 11.63 um, 509.4 um2 | no violation | 36 devices and 12 ports match | 100.0 fF |
+
+## lirmac_comp
+
+![lirmac_comp](../lirmac_comp_layout.png)
+
+- The input pair is a cross-quad: two rows of four 3/0.5 um fingers, M1 left and M2 right in one
+  row and the reverse in the other, with dummy poly just beyond each row end on field oxide.
+- DIP and DIN cross once in the channel between the rows and leave as mirror images. INP and INN
+  cross once with equal Metal3 lengths.
+- The neutralisers sit beside their Di nodes, mirrored, with their gates on the pair's gate track.
+  The compensation MIMs are mirrored over the clock copies, top plates on TopMetal1.
+- The latch pairs (M3/M4, M5/M7, M6/M8, M9 to M18) are mirrored about the cell's axis, not in
+  common centroid. A VSS track on each side of the output crossing gives OUTP and OUTN the same
+  neighbours.
+- Substrate ties run across the cell at y = 12.05 um and at the top, n-well ties in both wells.
+- Ports are on Metal3 (DIP/DIN at x = -+6.0 um, INP/INN at -+7.0 um). The inner nets TAIL, DIPB,
+  DINB, SWP, SWN, CKF, CKS, CKFB and CKSB are labelled, so the extracted netlist keeps their names.
+- Extracted wiring: DIP and DIN 7.6 fF each, DIPB and DINB 5.2, OUTP and OUTN 7.0 and 7.1, SWP
+  and SWN 3.7, TAIL 8.4, INP and INN 13.9 and 13.8 fF.
+
+## lirmac_trim
+
+![lirmac_trim](../lirmac_trim_layout.png)
+
+- Each unit is a 0.3/0.13 um finger on its own island, up to four islands under one vertical gate.
+  Twelve column pairs, each a DIP column beside a DIN column, in the bit order
+  4 3 4 2 1 0 d 1 2 4 3 4, are point-symmetric, so each bit's DIP units alternate with its DIN
+  units. The pedestal and its dummy are the mirrored pair at the centre, and a dummy column ends
+  each row.
+- DIP and DIN are one Metal1 bus each, 0.16 um wide and equally long, one above and one below the
+  array. Each column's source and drain leave on the far side, so DIP is crossed only by XN risers
+  and DIN only by XP risers.
+- A full-width ptap strip under VSS keeps every N+ area within about 7 um of a tie.
+- Extracted wiring: DIP 4.87 fF and DIN 4.90 fF.
