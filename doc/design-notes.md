@@ -181,7 +181,8 @@ scratch deck of the column's first decisions, not committed (extracted comparato
 
 CLKC without its buffer rose 0.11 ns sooner but with a slower edge, and the comparator took
 0.10 ns longer, so the clock path stayed as it was. The whole column at ss and sf with the kept
-netlist: @L9COL@.
+netlist: 0 errors of 87 decisions, no fallback, margin 13.96 mV at ss and 13.86 mV at sf
+(`signoff sim signoff/lirmac.toml column --corner ss`, and `sf`; extracted comparator and trim).
 
 ## Layout (lirmac_comp, lirmac_trim)
 
