@@ -184,6 +184,14 @@ CLKC without its buffer rose 0.11 ns sooner but with a slower edge, and the comp
 netlist: 0 errors of 87 decisions, no fallback, margin 13.96 mV at ss and 13.86 mV at sf
 (`signoff sim signoff/lirmac.toml column --corner ss`, and `sf`; extracted comparator and trim).
 
+**L10. (bench) The trimmed column on the first mismatch draw stopped at 556.9 ns** at ss,
+1.0 V, -40 C with "timestep too small" on VDD (`make mismatch-column`, reltol 1e-4), 1.9 ns after
+a CLK rise, as the plates move; the second draw ran through (0 errors, margin 13.48 mV). The
+same deck cut at 600 ns and with that draw's code (5) stopped at the same time at 1e-4 and ran
+through at reltol 5e-5 (321 s) and with method=trap (184 s). Fix: the mismatch record runs at
+reltol 5e-5, tighter than CI's, which keeps gear; CI's decks are unchanged, as every corner of
+their nominal devices runs through at 1e-4 (design note L8).
+
 ## Layout (lirmac_comp, lirmac_trim)
 
 **Y1. The first clean comparator layout was 0.4 ns slow: 2.20 ns at ss, 1.0 V, -40 C.** Cause:
