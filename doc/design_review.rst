@@ -47,7 +47,9 @@ each with the run and the view (schematic or extracted) that made it.
      - high
      - MOS-gate trim units (0.3/0.13 um NMOS) switched by their source and drain, bit k with
        2^k units on each side, complementary.
-     - Offset at codes 0 to 31 (``offset.py codes``, tt), delay bench at codes 0, 15, 31.
+     - Offset at codes 0 to 31 (``offset.py codes``, tt), delay bench at codes 0, 15, 31. The
+       extracted step, 0.48 to 0.50 mV, is short of the plan's 0.8 mV: listed in
+       ``signoff/pending`` (trim_step).
    * - R6
      - The input pair's area did not fit the summing line. Its gate rise at the strobe
        attenuated SUM - REF by 12 %.
@@ -66,7 +68,8 @@ each with the run and the view (schematic or extracted) that made it.
      - high
      - Pedestal in TEST only. Walk budgeted at +45 % and -30 % of the trimmed amount. The offset
        bench prints the trim weight at each point.
-     - ``make walk`` (planted +8 and -8 mV, twelve points, extracted core). Offset row.
+     - ``make walk`` (planted +8 and -8 mV, twelve points, extracted core; ``doc/records.md``):
+       missed, 5.77 mV worst against 3.5 mV, listed in ``signoff/pending`` (trim_walk). Offset row.
    * - R9
      - The delay budget held one temperature. At 1.0 V the full-rail stages are slow hot.
      - high
