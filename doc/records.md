@@ -29,7 +29,22 @@ offset row of CI and in the two records below.
 
 ## The trimmed column under mismatch (`make mismatch-column`)
 
-@MISMATCH@
+Two fixed mismatch seeds (samples 1 and 2 of `signoff`'s fixed seeds), at ss and at ff. Each
+draw is first trimmed on itself at 1.2 V, 27 C in TEST (the 5-bit sign search of the column
+deck, at the die's own process corner), then runs the whole column sequence with TEST off and
+that code, at the corner's supply and temperature. Verdict SIGNOFF PASS.
+
+| corner | sample | trim code | errors | margin | fallbacks |
+|---|---|---|---|---|---|
+| ss, 1.0 V, -40 C | 1 | 5 | 0 of 87 | 13.61 mV | 0 |
+| ss, 1.0 V, -40 C | 2 | 17 | 0 of 87 | 13.48 mV | 0 |
+| ff, 1.32 V, 125 C | 1 | 8 | 0 of 87 | 17.82 mV | 0 |
+| ff, 1.32 V, 125 C | 2 | 17 | 0 of 87 | 17.72 mV | 0 |
+
+This record runs at reltol 5e-5 (CI: 1e-4): at 1e-4 the first draw at ss stopped at 556.9 ns with
+"timestep too small" (design note L10). On nominal devices the same corners give 13.96 mV (ss, crossing
+ss_cold above) and @FFM@ mV (ff, column bench of the CI run): the trim takes out most of each
+draw's offset.
 
 ## The trim walk (`make walk`)
 
