@@ -81,10 +81,15 @@ walk: netlist layout
 pending:
 	@echo "== signoff/pending: what is not met or not built yet"; cat signoff/pending
 
-# The pending list is printed whatever the verdicts were; the status is kept.
+# The configurations run side by side, so the small one does not wait for the
+# large one's fault run; each log is printed when all are done. The pending
+# list is printed whatever the verdicts were; the status is kept.
 test: netlist layout
 	@st=0; $(PYTHON) -m pytest -q tests || st=1; \
-	for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || st=1; done; \
+	for c in $(CONFIGS); do n=$$(basename $$c .toml); \
+	  ( signoff run $$c > build/$$n.signoff.log 2>&1; echo $$? > build/$$n.signoff.rc ) & done; wait; \
+	for c in $(CONFIGS); do n=$$(basename $$c .toml); echo "== signoff run $$c"; \
+	  cat build/$$n.signoff.log; [ "$$(cat build/$$n.signoff.rc)" = 0 ] || st=1; done; \
 	$(MAKE) --no-print-directory pending; exit $$st
 
 clean:

@@ -16,6 +16,7 @@ def main(argv):
     ap = argparse.ArgumentParser()
     ap.add_argument('mode', choices=['trimmed', 'raw', 'codes'])
     ap.add_argument('--planted-mv', type=float, default=0.0)
+    ap.add_argument('--walk', action='store_true')
     a = ap.parse_args(argv)
     env = cl.signoff_env()
     vos = a.planted_mv * 1e-3
@@ -42,31 +43,33 @@ def main(argv):
     else:
         s = comp('search', TRIM_VDD, TRIM_TEMP)
         code = s.search()
-        off_search = s.offset_near(code, 0.0, 3e-3, tol=TOL)
         u = comp('use', env['vdd'], env['temp'])
-        off = u.offset_near(code, off_search, 6e-3, tol=TOL)
-        nxt = code + 1 if code < 31 else code - 1
-
-        # trim weight: one code moves the trip by about a step
-        if nxt > code:
-            off2 = u.offset(nxt, lo=off - 1e-3, hi=off + 6e-3, tol=WEIGHT_TOL)
+        if not a.walk:
+            off = u.offset_near(code, 0.0, 6e-3, tol=TOL)
         else:
-            off2 = u.offset(nxt, lo=off - 6e-3, hi=off + 1e-3, tol=WEIGHT_TOL)
-        step = (off2 - off) / (nxt - code)
-        r = comp('recheck', TRIM_VDD, TRIM_TEMP)
-        off_again = r.offset(code, lo=off_search - 0.5e-3, hi=off_search + 0.5e-3, tol=TOL)
+            # the trim point, the walk from it and the trim weight at the run's point
+            off_search = s.offset_near(code, 0.0, 3e-3, tol=TOL)
+            off = u.offset_near(code, off_search, 6e-3, tol=TOL)
+            nxt = code + 1 if code < 31 else code - 1
+            if nxt > code:
+                off2 = u.offset(nxt, lo=off - 1e-3, hi=off + 6e-3, tol=WEIGHT_TOL)
+            else:
+                off2 = u.offset(nxt, lo=off - 6e-3, hi=off + 1e-3, tol=WEIGHT_TOL)
+            step = (off2 - off) / (nxt - code)
+            r = comp('recheck', TRIM_VDD, TRIM_TEMP)
+            off_again = r.offset(code, lo=off_search - 0.5e-3, hi=off_search + 0.5e-3, tol=TOL)
+            print('offset_trim_point_mv = %.4f' % (off_search * 1e3))
+            print('offset_trim_point_again_mv = %.4f' % (off_again * 1e3))
+            print('same_draw_diff_uv = %.2f' % (abs(off_again - off_search) * 1e6))
+            print('walk_mv = %.4f' % ((off - off_search) * 1e3))
+            print('step_mv = %.4f' % (step * 1e3))
+            # Two bisections of one draw agree within one resolution step.
+            if abs(off_again - off_search) > TOL + 2e-6:
+                raise cl.BenchError('the 1.2 V, 27 C offset differs between phases by %.1f uV' % (abs(off_again - off_search) * 1e6))
         print('code = %d' % code)
         print('saturated = %d' % (1 if code in (0, 31) else 0))
-        print('offset_trim_point_mv = %.4f' % (off_search * 1e3))
-        print('offset_trim_point_again_mv = %.4f' % (off_again * 1e3))
-        print('same_draw_diff_uv = %.2f' % (abs(off_again - off_search) * 1e6))
         print('offset_signed_mv = %.4f' % (off * 1e3))
-        print('walk_mv = %.4f' % ((off - off_search) * 1e3))
-        print('step_mv = %.4f' % (step * 1e3))
         print('offset_mv = %.4f' % (abs(off) * 1e3))
-        # Two bisections of one draw agree within one resolution step.
-        if abs(off_again - off_search) > TOL + 2e-6:
-            raise cl.BenchError('the 1.2 V, 27 C offset differs between phases by %.1f uV' % (abs(off_again - off_search) * 1e6))
     print('echo: schematic, %d ngspice runs in %.1f s' % (cl.RUNS, time.time() - t0))
 
 

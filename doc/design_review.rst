@@ -67,7 +67,7 @@ each with the run and the view (schematic or extracted) that made it.
        5.7 mV at 125 C.
      - high
      - Pedestal in TEST only. Walk budgeted at +45 % and -30 % of the trimmed amount. The offset
-       bench prints the trim weight at each point.
+       bench prints the trim weight at each point of the walk record.
      - ``make walk`` (planted +8 and -8 mV, twelve points, extracted core; ``doc/records.md``):
        missed, 5.77 mV worst against 3.5 mV, listed in ``signoff/pending`` (trim_walk). Offset row.
    * - R9

@@ -192,6 +192,24 @@ through at reltol 5e-5 (321 s) and with method=trap (184 s). Fix: the mismatch r
 reltol 5e-5, tighter than CI's, which keeps gear; CI's decks are unchanged, as every corner of
 their nominal devices runs through at 1e-4 (design note L8).
 
+**L11. CI took 43.1 minutes of wall time and 192.2 CPU-minutes** on a clean clone with 8 cores,
+against 30 and 180 (the plan, section 6), with the comparator and trim extracted. Its course: the
+five column runs side by side, 12.1 to 13.3 minutes each; the offset row's 120 runs on the three
+cores left, 0.65 minutes each (78 CPU-minutes, 44 ngspice strobes a run), until 18 minutes; then
+inl, delay, kickback, noise and offset_raw, with power, 10 minutes alone, started last at 19
+minutes; then the fault's tt column alone, 13.7 minutes; then the drawn cells' configuration,
+1.3 minutes. Fixes: (1) the column and power decks run at reltol 3e-4 (CI's configuration keeps
+1e-4 for the rest): at all five corners the same 0 errors of 87 decisions, margins 13.951,
+16.664, 18.067, 13.860, 18.289 mV at ss, tt, ff, sf, fs against 13.955, 16.658, 18.057, 13.857,
+18.284 at 1e-4, in 8.5 to 9.1 minutes against 12.1 to 13.3; power 108.76 against 108.74 uW
+(`signoff sim signoff/lirmac.toml column` and `power` at each corner, extracted comparator and
+trim). The kickback deck stays at 1e-4: its figure moved 11 % at ngspice's default (L8). (2) The
+offset row's bench measures what the row reads, the offset at the run's point after the search,
+in 16 strobes; the trim point, the walk and the trim weight (28 more strobes) are measured by
+the walk record alone (`offset.py trimmed --walk`). At tt its 40 runs gave 0.012 to 1.254 mV
+against 0.000 to 1.266 mV, each within the 25 uV bisection step of its earlier figure. (3) `make test` runs the two
+configurations side by side. The CI run that follows is in the README.
+
 ## Layout (lirmac_comp, lirmac_trim)
 
 **Y1. The first clean comparator layout was 0.4 ns slow: 2.20 ns at ss, 1.0 V, -40 C.** Cause:

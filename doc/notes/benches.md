@@ -232,11 +232,13 @@ simulation or missing measure.
 ```
 Offset of lirmac_comp with its lirmac_trim, on one mismatch sample.
 
-    python3 benches/offset.py trimmed [--planted-mv X]
+    python3 benches/offset.py trimmed [--walk] [--planted-mv X]
         the 5-bit trim search in TEST at 1.2 V and 27 C (the die's own process
         corner, this sample), then with TEST off and that code the offset by
-        bisection at the run's supply and temperature, and the trim weight
-        there (offset at code + 1 less offset at code; code - 1 at code 31).
+        bisection at the run's supply and temperature. --walk (make walk)
+        adds the offset at 1.2 V, 27 C with that code (the trim point), the
+        walk from it, and the trim weight at the run's point (offset at
+        code + 1 less offset at code; code - 1 at code 31).
     python3 benches/offset.py raw
         the signed offset at mid code 16 (10000: the MSB alone), TEST off.
     python3 benches/offset.py codes
@@ -244,8 +246,9 @@ Offset of lirmac_comp with its lirmac_trim, on one mismatch sample.
 
 Every run is one ngspice strobe built from $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST with only .temp and vdd changed, so all runs of one
-invocation draw the same devices (the header's seed); the offset at 1.2 V,
-27 C is measured in both phases and printed with their difference.
+invocation draw the same devices (the header's seed); with --walk the
+offset at 1.2 V, 27 C is measured in both phases and printed with their
+difference.
 --planted-mv adds a bench-only source of X mV in series with the
 comparator's INP, after the TEST short, so the search sees it.
 Exits non-zero on any failed simulation or missing result.
