@@ -50,7 +50,7 @@ def main():
         print('delay_c%d_neg_ns = %.4f' % (code, dneg * 1e9))
         parts += [dpos, dneg]
     print('delay_ns = %.4f' % (worst_delay(parts) * 1e9))
-    print('echo: schematic, %d ngspice runs in %.1f s' % (cl.RUNS, time.time() - t0))
+    print('echo: %d ngspice runs in %.1f s' % (cl.RUNS, time.time() - t0))
 
 
 if __name__ == '__main__':

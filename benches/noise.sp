@@ -52,6 +52,6 @@ noise v(op,on) vinb dec 20 1k $&fmax
 setplot noise2
 let nmv = inoise_total * 1e3
 echo "noise_mv = $&nmv"
-echo "note: noise_mv is an estimate from .noise at the integration point, input pair only, schematic"
+echo "note: noise_mv is an estimate from .noise at the integration point, input pair only"
 .endc
 .end

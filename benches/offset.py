@@ -70,7 +70,7 @@ def main(argv):
         print('saturated = %d' % (1 if code in (0, 31) else 0))
         print('offset_signed_mv = %.4f' % (off * 1e3))
         print('offset_mv = %.4f' % (abs(off) * 1e3))
-    print('echo: schematic, %d ngspice runs in %.1f s' % (cl.RUNS, time.time() - t0))
+    print('echo: %d ngspice runs in %.1f s' % (cl.RUNS, time.time() - t0))
 
 
 if __name__ == '__main__':

@@ -36,16 +36,33 @@ one count moves SUM by VDD Cu / Ctot, about 28.8 mV at 1.0 V (inl bench at ss in
 
 ## Results
 
-Figures of `signoff run signoff/lirmac.toml` in the CI run (`.ci/run` on a clean clone, every
-corner of the locked limits). The comparator and trim are extracted from their layouts (Magic,
-capacitance only); everything else is schematic with estimated wire loads and junction areas on
-every MOS.
+Figures of `signoff run signoff/lirmac.toml` in the CI run of commit 8cfc539 on 2026-12-25
+(`.ci/run` on a clean clone, every corner of the locked limits). The comparator and trim are
+extracted from their layouts (Magic, capacitance only); everything else is schematic with
+estimated wire loads and junction areas on every MOS.
 
-@TABLE@
+| row (the specification) | limit | figure | where | view | status |
+|---|---|---|---|---|---|
+| function_tt: 64 operations at 50 MS/s, tt | 0 errors | 0 errors of 87 decisions, no fallback, worst margin 16.66 mV | column bench, tt, 1.2 V, 27 C | comparator and trim extracted, the rest schematic | met |
+| function: the same at every corner | 0 errors | 0 errors at tt, ss, ff, sf, fs (margins 16.66, 13.95, 18.07, 13.86, 18.29 mV; 87 decisions each, no fallback) | column bench | comparator and trim extracted, the rest schematic | met |
+| offset_trimmed: after the 1.2 V, 27 C trim, 10 seeds | <= 5 mV | 1.570 mV worst of 120 (ss, 1.0 V, -40 C, sample 4) | offset bench, tt/ss/ff x 1.0/1.32 V x -40/125 C | extracted | met |
+| delay: 1 mV into 10 fF, ss, 1.0 V | <= 2 ns | 1.920 ns at -40 C, 1.675 ns at 125 C | delay bench, codes 0, 15, 31, both signs | extracted | met |
+| kickback: differential, on SUM - REF, ff | <= 1.5 mV | 1.557 mV at -40 C, 1.391 mV at 125 C | kickback bench | comparator and trim extracted, the rest schematic | not met (pending) |
+| inl: counts 0 to 16 | <= 0.15 LSB | 0.00093 LSB worst (sf); gain 27.9 (sf) to 36.8 mV (fs) a count | inl bench, every corner | comparator and trim extracted as the load, the rest schematic | met |
+| power: column, comparator, control, VCM, tt, 1.2 V, 50 MS/s | <= 100 uW | 108.76 uW: control logic 63.47, column, comparator and trim 45.29, VCM 0.004 | power bench, 64 decisions, all ones stored | comparator and trim extracted, the rest schematic | not met (pending) |
+| model_delay | within 20 % | no model yet | | | not built (pending) |
+| trim_residual: ten seeds at 1.2 V | <= 1 step | no sequencer yet | | | not built (pending) |
+| noise (stretch): estimate from .noise | <= 1 mV rms | 0.204 mV rms worst (ff) | noise bench, every corner, input pair only | extracted | met |
+| offset_sigma (stretch): before trim, 30 seeds | < 6 mV | 2.715 mV | offset_raw bench, tt | extracted | met |
+| sequencer_bench, sequencer_reset, flow_* | 0 failures, 0 unknown, no violation, slack >= 0 | no sequencer yet | | | not built (pending) |
 
 Rows that are not met, and every part not built yet, are listed in `signoff/pending`, which CI
 prints. The drawn cells are signed off on their own by `signoff run signoff/lirmac_core.toml`:
-DRC with the kit's KLayout deck, LVS, extraction, and the comparator's delay row.
+DRC with the kit's KLayout deck, LVS, extraction, the comparator's delay row and a planted layout
+fault (one finger of the input pair wired to the other side), which LVS catches; SIGNOFF PASS in
+the same CI run. The own script for LU.b and the wide-metal spacing that the specification's
+Rules section asks for is not written, as signoff's DRC already runs those rules of the kit's
+deck (rules_script in `signoff/pending`).
 
 | cell | size | DRC | LVS |
 |---|---|---|---|
@@ -70,7 +87,9 @@ everything that failed is on the pending list.
     make column     # the main job: the whole macro on transistors at the typical corner
     make test       # what CI runs: own tests, signoff run on each configuration, the pending list
 
-`make test` builds the netlists and layouts first. @CITIME@ `make check` runs the project's own
+`make test` builds the netlists and layouts first. In the CI run of commit 8cfc539 (a clean clone, 8 cores) it took
+28 min 8 s of wall time and 119.8 CPU-minutes, against a budget of 30 minutes and 180
+CPU-minutes; `.ci/run` prints both at its end. `make check` runs the project's own
 tests alone (seconds). Other targets:
 
 | target | what |

@@ -43,7 +43,7 @@ that code, at the corner's supply and temperature. Verdict SIGNOFF PASS.
 
 This record runs at reltol 5e-5 (CI: 1e-4): at 1e-4 the first draw at ss stopped at 556.9 ns with
 "timestep too small" (design note L10). On nominal devices the same corners give 13.96 mV (ss, crossing
-ss_cold above) and @FFM@ mV (ff, column bench of the CI run): the trim takes out most of each
+ss_cold above) and 18.07 mV (ff, column bench of the CI run): the trim takes out most of each
 draw's offset.
 
 ## The trim walk (`make walk`)
