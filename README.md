@@ -32,7 +32,8 @@ Di nodes. The trim is found once, in test mode at 1.2 V and 27 C, and must hold 
 ```
 
 At threshold the injected charge is zero, so SUM sits at VCM whatever the total capacitance is;
-one count moves SUM by VDD Cu / Ctot, about 28.8 mV at 1.0 V (inl bench at ss in the CI run).
+one count moves SUM by VDD Cu / Ctot, about 28.1 mV at 1.0 V (inl bench at ss in the CI run of 8cfc539;
+the comparator and trim extracted, the column schematic).
 
 ## Results
 

@@ -43,7 +43,7 @@ that code, at the corner's supply and temperature. Verdict SIGNOFF PASS.
 
 This record runs at reltol 5e-5 (CI: 1e-4): at 1e-4 the first draw at ss stopped at 556.9 ns with
 "timestep too small" (design note L10). On nominal devices the same corners give 13.96 mV (ss, crossing
-ss_cold above) and 18.07 mV (ff, column bench of the CI run): the trim takes out most of each
+ss_cold above) and 18.07 mV (ff, column bench of the CI run of 8cfc539): the trim takes out most of each
 draw's offset.
 
 ## The trim walk (`make walk`)
@@ -52,6 +52,8 @@ A planted input offset of +8 mV and of -8 mV on nominal devices (design review R
 1.2 V, 27 C by the offset bench's search and read at the offset row's twelve points (tt, ss, ff at
 1.0 and 1.32 V, -40 and 125 C). Rows against the plan's 3.5 mV for the offset after trim with
 its walk. Verdict SIGNOFF FAIL: both rows missed, and listed in `signoff/pending` (trim_walk).
+This run came before the offset bench's `--walk` option (design note L11), when the bench
+measured the trim point, the walk and the weight in every run; `--walk` keeps the same code.
 
 | process | +8 mV: left at the trim point | +8 mV: worst after trim (where) | -8 mV: left at the trim point | -8 mV: worst after trim (where) |
 |---|---|---|---|---|
@@ -66,5 +68,5 @@ amount from the trim point is -2.55 to +2.21 mV (+8 mV) and -2.43 to +2.72 mV (-
 1.0 V, -40 C and at 1.32 V, 125 C; the plan budgets +45 % and -30 % of the trimmed amount. The
 step read at each point (one code either side) falls from 0.52 to 0.57 mV at 1.32 V, 125 C to
 0.15 mV at ss, 1.0 V, -40 C: the trim's weight follows the tail current. The offset row itself
-holds (1.57 mV worst of 120 draws in the CI run, extracted) because the raw offsets of the draws
+holds (1.57 mV worst of 120 draws in the CI run of 8cfc539, extracted) because the raw offsets of the draws
 are small.
