@@ -105,7 +105,8 @@ each with the run and the view (schematic or extracted) that made it.
      - high
      - Column deck made faster, offset searches shortened, faults aimed at one row, CPU time
        printed by CI.
-     - ``.ci/run`` prints wall and CPU totals.
+     - ``.ci/run`` prints wall and CPU totals: 26 min 58 s and 119.9 CPU-minutes on 8 cores in the
+       CI run of commit 677df4c (design note L11).
    * - P4
      - The committed benches moved the plates during the decision once the input latches are
        removed.

@@ -190,7 +190,9 @@ a CLK rise, as the plates move; the second draw ran through (0 errors, margin 13
 same deck cut at 600 ns and with that draw's code (5) stopped at the same time at 1e-4 and ran
 through at reltol 5e-5 (321 s) and with method=trap (184 s). Fix: the mismatch record runs at
 reltol 5e-5, tighter than CI's, which keeps gear; CI's decks are unchanged, as every corner of
-their nominal devices runs through at 1e-4 (design note L8).
+their nominal devices runs through at 1e-4 (design note L8). The first complete run of the record then
+ran both seeds at ss alone: a row with samples runs at the typical corner or at the corners it
+names, and this one named none. It now names ss and ff.
 
 **L11. CI took 43.1 minutes of wall time and 192.2 CPU-minutes** on a clean clone with 8 cores,
 against 30 and 180 (the plan, section 6), with the comparator and trim extracted. Its course: the
@@ -207,7 +209,10 @@ trim). The kickback deck stays at 1e-4: its figure moved 11 % at ngspice's defau
 offset row's bench measures what the row reads, the offset at the run's point after the search,
 in 16 strobes; the trim point, the walk and the trim weight (28 more strobes) are measured by
 the walk record alone (`offset.py trimmed --walk`). At tt its 40 runs gave 0.012 to 1.254 mV
-against 0.000 to 1.266 mV, each within the 25 uV bisection step of its earlier figure. (3) `make test` runs the two
+against 0.000 to 1.266 mV, each within the 25 uV bisection step of its earlier figure. That step
+was 10 uV before this issue; it became 25 uV (0.5 % of the 5 mV row) with the shortened offset
+searches, and the walk record's check that two bisections of one draw agree moved with it from
+12 to 27 uV. (3) `make test` runs the two
 configurations side by side. The next CI run on a clean clone (commit 8cfc539): 28 min 8 s of
 wall time and 119.8 CPU-minutes, the main configuration's rows 18.1 minutes and its fault run 10.0
 minutes.
