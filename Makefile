@@ -10,7 +10,7 @@ LAYOUTS    := $(DRAWN:%=build/layout/%.gds)
 CONFIGS    := $(wildcard signoff/*.toml)
 CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all schematics netlist layout plots column check test signoff pending review crossings mismatch-column walk clean
+.PHONY: all schematics netlist layout plots column check test signoff pending review crossings mismatch-column walk model-records trim-transfer ctrl clean
 all: netlist
 
 netlist: $(NETLISTS)
@@ -50,8 +50,12 @@ plots: layout
 column: netlist layout
 	signoff sim signoff/lirmac.toml column --corner tt
 
+# Own tests: pytest for the Python measurement code, tcltest for the Tcl.
+TCLTESTS := $(wildcard tests/*.test)
+
 check: netlist
-	$(PYTHON) -m pytest -q tests
+	@st=0; $(PYTHON) -m pytest -q tests || st=1; \
+	for t in $(TCLTESTS); do tclsh $$t || st=1; done; exit $$st
 
 signoff: netlist layout
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
@@ -67,6 +71,13 @@ review: netlist
 	signoff sim signoff/lirmac.toml review_r7 --corner ss --samples 30
 	signoff sim signoff/lirmac.toml review_kickw0 --corner ff
 
+# The control logic's bench at the corners of its table in doc/notes/ctrl.md.
+ctrl: netlist layout
+	signoff sim signoff/lirmac.toml ctrl --corner ff --at temp=-40 --out build/signoff/ctrl_ff
+	signoff sim signoff/lirmac.toml ctrl --corner tt --out build/signoff/ctrl_tt
+	signoff sim signoff/lirmac.toml ctrl --corner ss --at temp=-40 --out build/signoff/ctrl_ss_cold
+	signoff sim signoff/lirmac.toml ctrl --corner ss --at temp=125 --out build/signoff/ctrl_ss_hot
+
 # Records run once outside CI; doc/records.md keeps what they printed, misses
 # included. Each ends in a signoff verdict, and a FAIL there is a recorded miss.
 crossings: netlist layout
@@ -78,6 +89,18 @@ mismatch-column: netlist layout
 walk: netlist layout
 	-signoff run records/walk.toml
 
+# The trim transfer at tt, nominal devices: the trip point at each of the 32 codes.
+trim-transfer: netlist layout
+	signoff sim signoff/lirmac.toml offset_codes --corner tt --out build/signoff/trim_transfer
+
+# The model's long runs, on the parameters that the model bench characterises
+# at tt and ss. A failed bench leaves no parameter file, so the script fails.
+model-records: netlist layout
+	-signoff sim signoff/lirmac.toml model --corner tt --out build/signoff/model_tt
+	-signoff sim signoff/lirmac.toml model --corner ss --out build/signoff/model_ss
+	tclsh records/model_records.tcl build/signoff/model_tt/spec/model/tt/model/model.params
+	tclsh records/model_records.tcl build/signoff/model_ss/spec/model/ss/model/model.params
+
 pending:
 	@echo "== signoff/pending: what is not met or not built yet"; cat signoff/pending
 
@@ -86,6 +109,7 @@ pending:
 # list is printed whatever the verdicts were; the status is kept.
 test: netlist layout
 	@st=0; $(PYTHON) -m pytest -q tests || st=1; \
+	for t in $(TCLTESTS); do tclsh $$t || st=1; done; \
 	for c in $(CONFIGS); do n=$$(basename $$c .toml); \
 	  ( signoff run $$c > build/$$n.signoff.log 2>&1; echo $$? > build/$$n.signoff.rc ) & done; wait; \
 	for c in $(CONFIGS); do n=$$(basename $$c .toml); echo "== signoff run $$c"; \

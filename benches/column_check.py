@@ -6,6 +6,9 @@ import sys
 T0 = 5e-9            # first slot's start (CLK rise)
 PER = 20e-9          # slot length: 50 MS/s
 TR = 100e-12         # pin edges
+TV = 1.0e-9          # IN and THR valid from CLK rise + 1.0 ns (t_V)
+BP_STEP = 0.2e-9     # solver breakpoints through each decision
+BP_SPAN = 3e-9
 TRIM_CODE = 16       # mid code: TRIM4 = 1
 W_MIXED = 0xB26D     # the mixed pattern (bit i = row i)
 DOUT_VALID = 2.5e-9  # DOUT valid after CLK fall (the plan, section 2)
@@ -79,7 +82,8 @@ def sequence(part="column"):
             s.append({"kind": "compute", "IN": 0xFFFF, "THR": t, "check": True,
                       "label": "mixed pattern"})
         s += _write_slots(0x00FF, None)
-        for inp, t in ((0xFFFF, 8), (0xFFFF, 7), (0xFF00, 0), (0x0F0F, 3), (0x0F0F, 4)):
+        # the first two are P1's case: rows 8 to 15 selected with W = 0
+        for inp, t in ((0xFF00, 15), (0xFFFF, 8), (0xFFFF, 7), (0xFF00, 0), (0x0F0F, 3), (0x0F0F, 4)):
             s.append({"kind": "compute", "IN": inp, "THR": t, "check": True,
                       "label": "W = 0x00FF"})
     s += _write_slots(0xFFFF, None)
@@ -90,6 +94,10 @@ def sequence(part="column"):
                       "check": True, "label": "full-scale excursion"})
             s.append({"kind": "compute", "IN": ones(n, 3 * k + 1), "THR": t,
                       "check": True, "label": "near threshold"})
+    elif part == "ctrl":
+        for inp, t in ((0xFFFF, 15), (0x0000, 0), (0x5A5A, 7)):
+            s.append({"kind": "compute", "IN": inp, "THR": t, "check": True,
+                      "label": "phases"})
     elif part == "kickback":
         for t in (0, 8, 15):
             for n in (t, t + 1):
@@ -133,8 +141,9 @@ def _pin_events(slots, trim_pins=True):
     for k, sl in enumerate(slots):
         tk = T0 + k * PER
         if sl["kind"] == "compute":
-            # IN, THR for this cycle: at the previous CLK fall + 0.1 ns (R1)
-            tset = max(tk - PER + 10.1e-9, 0.0)
+            # IN, THR for this cycle: launched at CLK rise and complete at
+            # t_V, the latest that the pin contract allows (P4)
+            tset = tk + TR / 2 + TV - TR
             for i in range(16):
                 put("IN%d" % i, tset, (sl["IN"] >> i) & 1)
             for i in range(4):
@@ -163,6 +172,21 @@ def _pin_events(slots, trim_pins=True):
             pts.append((t + TR, v))
             last = v
         out[p] = pts
+    return out
+
+
+def _with_strobe_breakpoints(pts):
+    """CLK's points with flat ones at the low level, every BP_STEP for
+    BP_SPAN after each fall."""
+    out = []
+    for i, (t, v) in enumerate(pts):
+        out.append((t, v))
+        if i > 0 and v == 0 and pts[i - 1][1] == 1:
+            nxt = pts[i + 1][0] if i + 1 < len(pts) else None
+            for k in range(1, int(round(BP_SPAN / BP_STEP)) + 1):
+                tb = t + k * BP_STEP
+                if nxt is None or tb < nxt - 1e-12:
+                    out.append((tb, 0))
     return out
 
 
@@ -227,7 +251,13 @@ def _head(title, slots, split, trim_pins=True, reltol=None):
     else:
         L += ["vsup vdd_s 0 " + ramp("{vdd}"), "rsup vdd_s VDD 1", "cdec VDD 0 10p"]
     L += ["vcms vcm_s 0 " + ramp("{vcm}"), "rcms vcm_s VCM 500", "", "* PINS"]
+    L += ["* CLK's PWL has flat points every 0.2 ns for 3 ns after each fall. They are",
+          "* breakpoints, so the solver's step stays short while the latch",
+          "* regenerates: with none there, runs at ss, -40 C stopped with 'timestep",
+          "* too small' in a decision (design note L12)."]
     for p, pts in sorted(_pin_events(slots, trim_pins).items()):
+        if p == "CLK":
+            pts = _with_strobe_breakpoints(pts)
         L += _pwl_lines(p, pts)
     if not trim_pins:
         L += [".param test=0 t0=0 t1=0 t2=0 t3=0 t4=0",
@@ -407,6 +437,74 @@ def power_deck():
     return "\n".join(L) + "\n"
 
 
+def ctrl_deck():
+    """Phase order of the control logic on the macro, with PHE against t_V,
+    and the fallback time of a second copy whose comparator never decides."""
+    slots = sequence("ctrl")
+    judged = [(k, s) for k, s in enumerate(slots) if s["kind"] == "compute" and s["check"]]
+    L = _head("lirmac ctrl: phase gaps, PHE against t_V and the fallback time", slots, False,
+              reltol="3e-4")
+    fb_ports = (["CLK"] + ["0"] * 20 + ["0", "0", "0", "VDD", "VDD"]
+                + ["fb_rwl%d" % i for i in range(16)] + ["fb_te%d" % i for i in range(4)]
+                + ["fb_teh", "fb_phs", "fb_phsb", "fb_phb", "fb_phbb", "fb_clkc", "fb_tst",
+                   "fb_bl", "fb_blb", "fb_dout", "VDD", "0"])
+    L += ["* FALLBACK COPY",
+          "* OUTP and OUTN held high: no decision, so only the fallback ends the cycle.",
+          "xfb " + " ".join(fb_ports) + " lirmac_ctrl",
+          "cfbclkc fb_clkc 0 20f",
+          ""]
+    tend = _tfall(len(slots) - 1) + PER / 2
+    phs, phb, phe = "v(xdut.xm.phs)", "v(xdut.xm.phb)", "v(xdut.xm.xctrl.phe)"
+    L += [".tran 10p %s 0 %s" % (_fmt_t(tend), _fmt_t(TMAX)),
+          ".control",
+          "set num_threads=1",
+          "save v(clk) %s %s %s v(xdut.xm.clkc) v(xdut.xm.xctrl.decn) v(xfb.fb) v(vdd)" % (phs, phb, phe),
+          "run",
+          "let q_h = vecmax(v(vdd)) / 2",
+          "let q_bad = 0"]
+    gaps = ("phs_phb", "phb_phe", "phe_phb", "phb_phs", "phs_clkc", "phe_tv", "fallback")
+    L += ["let q_min_%s = 1" % g for g in gaps]
+    for k, s in judged:
+        tk, tf = T0 + k * PER, _tfall(k)
+        L += ["* cycle %d: N = %d, T = %d" % (k, s["N"], s["THR"])]
+        meas = (("q_clk", "v(clk)", "rise", tk - 1e-9),
+                ("q_phs0", phs, "fall", tk - 1e-9),
+                ("q_phb0", phb, "fall", tk - 1e-9),
+                ("q_phe0", phe, "rise", tk - 1e-9),
+                ("q_dec", "v(xdut.xm.xctrl.decn)", "fall", tf),
+                ("q_phe1", phe, "fall", tf),
+                ("q_phb1", phb, "rise", tf),
+                ("q_phs1", phs, "rise", tf),
+                ("q_ckc1", "v(xdut.xm.clkc)", "fall", tf),
+                ("q_clkf", "v(clk)", "fall", tf - 1e-9),
+                ("q_fb", "v(xfb.fb)", "rise", tf - 1e-9))
+        for name, sig, edge, t in meas:
+            L += ["let %s = -1" % name,
+                  "meas tran %s when %s=$&q_h %s=1 from=%.6e to=%.6e" % (name, sig, edge, t, t + PER - 2e-9),
+                  "if %s < 0" % name,
+                  "  echo \"ctrl: %s missing in cycle %d\"" % (name, k),
+                  "  let q_bad = 1",
+                  "end"]
+        L += ["let q_g_phs_phb = q_phb0 - q_phs0",
+              "let q_g_phb_phe = q_phe0 - q_phb0",
+              "let q_g_phe_phb = q_phb1 - q_phe1",
+              "let q_g_phb_phs = q_phs1 - q_phb1",
+              "let q_g_phs_clkc = q_ckc1 - q_phs1",
+              "let q_g_phe_tv = q_phe0 - (q_clk + %.4e)" % TV,
+              "let q_g_fallback = q_fb - q_clkf"]
+        L += ["if q_g_%s < q_min_%s\n  let q_min_%s = q_g_%s\nend" % (g, g, g, g) for g in gaps]
+        L += ["let q_d = (q_dec - q_clkf) * 1e9",
+              "echo \"ctrl cycle %d decision after CLK fall $&q_d ns\"" % k]
+    L += ["if q_bad > 0",
+          "  echo \"ctrl: a measure failed; no figure\"",
+          "else"]
+    for g in gaps:
+        L += ["  let q_ns = q_min_%s * 1e9" % g,
+              "  echo \"%s_ns = $&q_ns\"" % ("phe_margin" if g == "phe_tv" else g)]
+    L += ["end", ".endc", ".end"]
+    return "\n".join(L) + "\n"
+
+
 def kickback_deck():
     slots = sequence("kickback")
     judged = [(k, s) for k, s in enumerate(slots) if s["kind"] == "compute" and s["check"]]
@@ -561,7 +659,8 @@ def main(argv):
         here = os.path.dirname(os.path.abspath(__file__))
         for name, fn in (("column.sp", column_deck), ("power.sp", power_deck),
                          ("kickback.sp", kickback_deck),
-                         ("column_trimmed.sp", column_trimmed_deck)):
+                         ("column_trimmed.sp", column_trimmed_deck),
+                         ("ctrl.sp", ctrl_deck)):
             with open(os.path.join(here, name), "w") as f:
                 f.write(fn())
         return 0

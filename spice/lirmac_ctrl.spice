@@ -28,12 +28,15 @@ XPHBB PHBB pb2 VDD VSS sg13g2_buf_1
 XPHB  PHB PHBB VDD VSS sg13g2_inv_1
 
 * PHE
-* PHE is held off in TEST, so the shorted inputs stay at VCM.
-XTSTB tstb tsq VDD VSS sg13g2_inv_1
-XPHEA pn0 r0 r2 tstb VDD VSS sg13g2_nand3_1
-XPHE  phen pn0 VDD VSS sg13g2_buf_2
-* phen wire over the 16 rows
-XCW1  phen VSS cparasitic c=10f
+* PHE waits for two more delay cells, so it rises after t_V even at ff,
+* 1.32 V, -40 C. It is held off in TEST, so the shorted inputs stay at VCM.
+XD3   r3 r2 VDD VSS sg13g2_dlygate4sd3_1
+XD4   r4 r3 VDD VSS sg13g2_dlygate4sd3_1
+XTSTB tstb TEST VDD VSS sg13g2_inv_1
+XPHEA pn0 r0 r4 tstb VDD VSS sg13g2_nand3_1
+XPHE  PHE pn0 VDD VSS sg13g2_inv_2
+* PHE wire over the 16 rows
+XCW1  PHE VSS cparasitic c=10f
 XLO   lo VDD VSS sg13g2_tielo
 
 * CLKC
@@ -71,93 +74,36 @@ XDOUT DOUT OUTN qb VDD VSS sg13g2_nand2_2
 * dummy, output held high: OUTP's match of XDOUT's input
 XDUM  dum OUTP lo VDD VSS sg13g2_nand2_2
 
-* INPUT LATCH CLOCKS
-* G and H come from a cross-coupled NAND pair per group, so they overlap high
-* at each change and a stored 1 is never left with both low.
-XO    o CLK PHSB VDD VSS sg13g2_nor2_2
-XON   on o VDD VSS sg13g2_inv_2
-XLG0  lg0 on lh0 VDD VSS sg13g2_nand2_2
-XLH0  lh0 o lg0 VDD VSS sg13g2_nand2_2
-XLG1  lg1 on lh1 VDD VSS sg13g2_nand2_2
-XLH1  lh1 o lg1 VDD VSS sg13g2_nand2_2
-XLG2  lg2 on lh2 VDD VSS sg13g2_nand2_2
-XLH2  lh2 o lg2 VDD VSS sg13g2_nand2_2
-* G and H wires along seven latches
-XCWG0 lg0 VSS cparasitic c=3f
-XCWH0 lh0 VSS cparasitic c=3f
-XCWG1 lg1 VSS cparasitic c=3f
-XCWH1 lh1 VSS cparasitic c=3f
-XCWG2 lg2 VSS cparasitic c=3f
-XCWH2 lh2 VSS cparasitic c=3f
-
-* INPUT LATCHES AND GATING
-* RWL[i] = q & PHE from the latch's inverted node, so a row holding 0 does not switch.
-XLi0   i0n IN0 lg0 i0q lh0 VDD VSS sg13g2_a22oi_1
-XQi0   i0q i0n VDD VSS sg13g2_inv_1
-XRi0   RWL0 i0n phen VDD VSS sg13g2_nor2_1
-XLi1   i1n IN1 lg0 i1q lh0 VDD VSS sg13g2_a22oi_1
-XQi1   i1q i1n VDD VSS sg13g2_inv_1
-XRi1   RWL1 i1n phen VDD VSS sg13g2_nor2_1
-XLi2   i2n IN2 lg0 i2q lh0 VDD VSS sg13g2_a22oi_1
-XQi2   i2q i2n VDD VSS sg13g2_inv_1
-XRi2   RWL2 i2n phen VDD VSS sg13g2_nor2_1
-XLi3   i3n IN3 lg0 i3q lh0 VDD VSS sg13g2_a22oi_1
-XQi3   i3q i3n VDD VSS sg13g2_inv_1
-XRi3   RWL3 i3n phen VDD VSS sg13g2_nor2_1
-XLi4   i4n IN4 lg0 i4q lh0 VDD VSS sg13g2_a22oi_1
-XQi4   i4q i4n VDD VSS sg13g2_inv_1
-XRi4   RWL4 i4n phen VDD VSS sg13g2_nor2_1
-XLi5   i5n IN5 lg0 i5q lh0 VDD VSS sg13g2_a22oi_1
-XQi5   i5q i5n VDD VSS sg13g2_inv_1
-XRi5   RWL5 i5n phen VDD VSS sg13g2_nor2_1
-XLi6   i6n IN6 lg0 i6q lh0 VDD VSS sg13g2_a22oi_1
-XQi6   i6q i6n VDD VSS sg13g2_inv_1
-XRi6   RWL6 i6n phen VDD VSS sg13g2_nor2_1
-XLi7   i7n IN7 lg1 i7q lh1 VDD VSS sg13g2_a22oi_1
-XQi7   i7q i7n VDD VSS sg13g2_inv_1
-XRi7   RWL7 i7n phen VDD VSS sg13g2_nor2_1
-XLi8   i8n IN8 lg1 i8q lh1 VDD VSS sg13g2_a22oi_1
-XQi8   i8q i8n VDD VSS sg13g2_inv_1
-XRi8   RWL8 i8n phen VDD VSS sg13g2_nor2_1
-XLi9   i9n IN9 lg1 i9q lh1 VDD VSS sg13g2_a22oi_1
-XQi9   i9q i9n VDD VSS sg13g2_inv_1
-XRi9   RWL9 i9n phen VDD VSS sg13g2_nor2_1
-XLi10  i10n IN10 lg1 i10q lh1 VDD VSS sg13g2_a22oi_1
-XQi10  i10q i10n VDD VSS sg13g2_inv_1
-XRi10  RWL10 i10n phen VDD VSS sg13g2_nor2_1
-XLi11  i11n IN11 lg1 i11q lh1 VDD VSS sg13g2_a22oi_1
-XQi11  i11q i11n VDD VSS sg13g2_inv_1
-XRi11  RWL11 i11n phen VDD VSS sg13g2_nor2_1
-XLi12  i12n IN12 lg1 i12q lh1 VDD VSS sg13g2_a22oi_1
-XQi12  i12q i12n VDD VSS sg13g2_inv_1
-XRi12  RWL12 i12n phen VDD VSS sg13g2_nor2_1
-XLi13  i13n IN13 lg1 i13q lh1 VDD VSS sg13g2_a22oi_1
-XQi13  i13q i13n VDD VSS sg13g2_inv_1
-XRi13  RWL13 i13n phen VDD VSS sg13g2_nor2_1
-XLi14  i14n IN14 lg2 i14q lh2 VDD VSS sg13g2_a22oi_1
-XQi14  i14q i14n VDD VSS sg13g2_inv_1
-XRi14  RWL14 i14n phen VDD VSS sg13g2_nor2_1
-XLi15  i15n IN15 lg2 i15q lh2 VDD VSS sg13g2_a22oi_1
-XQi15  i15q i15n VDD VSS sg13g2_inv_1
-XRi15  RWL15 i15n phen VDD VSS sg13g2_nor2_1
-XLt0   t0n THR0 lg2 t0q lh2 VDD VSS sg13g2_a22oi_1
-XQt0   t0q t0n VDD VSS sg13g2_inv_1
-XRt0   TE0 t0n phen VDD VSS sg13g2_nor2_1
-XLt1   t1n THR1 lg2 t1q lh2 VDD VSS sg13g2_a22oi_1
-XQt1   t1q t1n VDD VSS sg13g2_inv_1
-XRt1   TE1 t1n phen VDD VSS sg13g2_nor2_1
-XLt2   t2n THR2 lg2 t2q lh2 VDD VSS sg13g2_a22oi_1
-XQt2   t2q t2n VDD VSS sg13g2_inv_1
-XRt2   TE2 t2n phen VDD VSS sg13g2_nor2_1
-XLt3   t3n THR3 lg2 t3q lh2 VDD VSS sg13g2_a22oi_1
-XQt3   t3q t3n VDD VSS sg13g2_inv_1
-XRt3   TE3 t3n phen VDD VSS sg13g2_nor2_1
-XLts   tsn TEST lg2 tsq lh2 VDD VSS sg13g2_a22oi_1
-XQts   tsq tsn VDD VSS sg13g2_inv_1
+* INPUT GATING
+* IN and THR come straight from the host, valid from CLK rise + 1.0 ns, so
+* RWL[i] = IN[i] & PHE and TE[k] = THR[k] & PHE; PHE rises only after that.
+XRi0  RWL0  IN0  PHE VDD VSS sg13g2_and2_1
+XRi1  RWL1  IN1  PHE VDD VSS sg13g2_and2_1
+XRi2  RWL2  IN2  PHE VDD VSS sg13g2_and2_1
+XRi3  RWL3  IN3  PHE VDD VSS sg13g2_and2_1
+XRi4  RWL4  IN4  PHE VDD VSS sg13g2_and2_1
+XRi5  RWL5  IN5  PHE VDD VSS sg13g2_and2_1
+XRi6  RWL6  IN6  PHE VDD VSS sg13g2_and2_1
+XRi7  RWL7  IN7  PHE VDD VSS sg13g2_and2_1
+XRi8  RWL8  IN8  PHE VDD VSS sg13g2_and2_1
+XRi9  RWL9  IN9  PHE VDD VSS sg13g2_and2_1
+XRi10 RWL10 IN10 PHE VDD VSS sg13g2_and2_1
+XRi11 RWL11 IN11 PHE VDD VSS sg13g2_and2_1
+XRi12 RWL12 IN12 PHE VDD VSS sg13g2_and2_1
+XRi13 RWL13 IN13 PHE VDD VSS sg13g2_and2_1
+XRi14 RWL14 IN14 PHE VDD VSS sg13g2_and2_1
+XRi15 RWL15 IN15 PHE VDD VSS sg13g2_and2_1
+XRt0  TE0   THR0 PHE VDD VSS sg13g2_and2_1
+XRt1  TE1   THR1 PHE VDD VSS sg13g2_and2_1
+XRt2  TE2   THR2 PHE VDD VSS sg13g2_and2_1
+XRt3  TE3   THR3 PHE VDD VSS sg13g2_and2_1
 * TEH moves with the other threshold plates
-XTEH  TEH lo phen VDD VSS sg13g2_nor2_1
-* TEST switch drive
-XTST  TST tsq VDD VSS sg13g2_buf_1
+XTEH  TEH   hi   PHE VDD VSS sg13g2_and2_1
+XHI   hi VDD VSS sg13g2_tiehi
+
+* TEST
+* TEST is static through a test sequence, so it needs no latch.
+XTST  TST TEST VDD VSS sg13g2_buf_1
 
 * WRITE DRIVER
 * Both bit lines sit at VDD while WE = 0.

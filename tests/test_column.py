@@ -77,13 +77,32 @@ def test_committed_decks_are_the_generated_ones():
             assert f.read() == fn(), name + " differs from its generator"
 
 
-def test_pins_change_at_clk_fall_plus_100ps():
+def test_inputs_reach_their_level_at_tv():
+    # every IN and THR edge ends 1.0 ns after a CLK rise's midpoint (t_V)
     s = cc.sequence("column")
     ev = cc._pin_events(s)
-    falls = {round((cc.T0 + k * cc.PER + cc.PER / 2) * 1e12) for k in range(len(s))}
+    rises = {round((cc.T0 + k * cc.PER + cc.TR / 2 + 1.0e-9) * 1e12) for k in range(len(s))
+             if s[k]["kind"] == "compute"}
+    n = 0
     for p in ["IN%d" % i for i in range(16)] + ["THR%d" % i for i in range(4)]:
         for t, _ in ev[p][1::2]:
-            assert round(t * 1e12) - 100 in falls
+            assert round((t + cc.TR) * 1e12) in rises
+            n += 1
+    assert n > 100
+
+
+def test_clk_breakpoints_follow_each_fall_only():
+    s = cc.sequence("column")
+    pts = cc._with_strobe_breakpoints(cc._pin_events(s)["CLK"])
+    times = [t for t, _ in pts]
+    assert times == sorted(times)
+    falls = [t for (t, v), (_, w) in zip(pts[1:], pts) if v == 0 and w == 1]
+    added = len(pts) - len(cc._pin_events(s)["CLK"])
+    assert added == 15 * len(falls)
+    # flat: the level after each fall stays 0 until the next rise
+    for (t, v), (t2, v2) in zip(pts, pts[1:]):
+        if v == 0 and v2 == 0:
+            assert t2 > t
 
 
 # ---------------------------------------------------------------- check

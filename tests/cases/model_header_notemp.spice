@@ -1,0 +1,5 @@
+* tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.option seed=1 reltol=1e-4 method=gear
+.param vdd=1.2
+.param vcm=0.7

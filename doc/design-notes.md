@@ -217,6 +217,29 @@ configurations side by side. The next CI run on a clean clone (commit 8cfc539): 
 wall time and 119.8 CPU-minutes, the main configuration's rows 18.1 minutes and its fault run 10.0
 minutes.
 
+**L12. The pin contract without input latches.** The 21 input latches and their clocks (26 uW,
+L5) were removed: IN and THR are launched by the host at CLK rise and valid from CLK rise + 1.0 ns
+(t_V), and RWL[i] = IN[i] & PHE, TE[k] = THR[k] & PHE come from and2_1 gates. With PHE two delay
+cells after RUN, as before, and an inv_2 in place of its buf_2, PHE rose only 0.0025 ns after t_V
+at ff, 1.32 V, -40 C (ctrl bench). Fix: PHE is taken four delay cells after RUN, which gives
+0.246 ns at ff, -40 C and puts PHE 3.34 ns after CLK rise at ss, 1.0 V, 125 C, 6.6 ns before the
+strobe (doc/notes/ctrl.md). The benches now bring IN and THR to their new levels at t_V, the
+latest that the contract allows, and the column sequence holds P1's case (W = 0x00FF, IN 0xFF00
+then 0xFFFF, THR 15 then 8). Two failures on the way:
+- The ctrl bench at ss, 1.0 V, -40 C and the column at ss stopped with "timestep too small" on
+  VDD, each 1.87 ns after a CLK fall, in a decision (reltol 3e-4; at 1.5e-4 one cycle later, at
+  2e-4 not at all; rshunt = 1e12 changed nothing). Cause: the inputs used to move 0.1 ns after
+  each CLK fall, and their edges were breakpoints that restarted the solver with a short step
+  just before the latch regenerated; with the inputs at t_V, a long step ran into the decision.
+  Fix: CLK's PWL carries two flat points, 0.2 and 0.3 ns after each fall, which are breakpoints
+  with no signal. The ctrl bench at ss, -40 C then ran through at 3e-4, as it did with a 0.2 ns
+  largest step (13 % slower) or a marker source with the same breakpoints.
+- Power: the logic took 45.3 uW and the whole 90.7 uW at tt, 1.2 V, 50 MS/s (`signoff sim
+  signoff/lirmac.toml power --corner tt`, extracted comparator and trim, the rest schematic),
+  against 63.5 and 108.8 uW before, so the power row is met. The plan's target for the logic,
+  40 uW, is missed by 5.3 uW: the two added delay cells and the and2 gates' inner stage take part
+  of what the latches gave back.
+
 ## Layout (lirmac_comp, lirmac_trim)
 
 **Y1. The first clean comparator layout was 0.4 ns slow: 2.20 ns at ss, 1.0 V, -40 C.** Cause:

@@ -1,35 +1,43 @@
 # Control logic (lirmac_ctrl)
 
 The control logic is built of the kit's standard cells (sg13g2_stdcell). A NOR latch, RUN, is set
-by CLK and cleared by DONE (a decision or the fallback). RUN and two copies of it, each one
-sg13g2_dlygate4sd3_1 (D) later, make every phase:
+by CLK and cleared by DONE (a decision or the fallback). RUN and four copies of it, each one
+sg13g2_dlygate4sd3_1 (D) later, make every phase. The macro has no input latch: IN and THR come
+from the host's registers, launched at CLK rise and valid from CLK rise + 1.0 ns (t_V) to the next
+CLK rise, and TEST is static through a test sequence.
 
 | edge | what moves |
 |---|---|
-| CLK rises | input latches (IN, THR, TEST) close; RUN is set; PHS opens, PHB D + dB later, PHE 2 D later (RWL[i] = IN[i] & PHE, TE[k] = THR[k] & PHE, TEH = PHE) |
+| CLK rises | RUN is set; PHS opens, PHB D + dB later, PHE 4 D later, after t_V (RWL[i] = IN[i] & PHE, TE[k] = THR[k] & PHE, TEH = PHE) |
 | CLK falls | CLKC = !CLK & !PHS rises: the strobe. Nothing else moves |
-| decision | DOUT is taken by a NAND SR latch straight on the comparator's outputs, DOUT from a second copy of its set gate (design note L9); DONE clears RUN; PHE falls at once, PHB D + dB later, PHS 2 D later, CLKC one gate after PHS, and the input latches open with it |
+| decision | DOUT is taken by a NAND SR latch straight on the comparator's outputs, DOUT from a second copy of its set gate (design note L9); DONE clears RUN; PHE falls at once, PHB D + dB later, PHS 2 D later, CLKC one gate after PHS |
 
 dB is two buf_1 on PHB's path only, which moves PHB's edges away from the slower PHE path. DONE is
 released only when the comparator is back in reset (CLKC low, OUTP = OUTN = VDD). In TEST, PHE is
 held off, so the plates stay still and the shorted inputs stay at VCM. The write driver gives
 BL = WD and BLB = !WD while WE = 1, and holds both high otherwise.
 
-## Phase gaps
+## Phase gaps and PHE against t_V
 
-The four steps PHS to PHB, PHB to PHE (rise), PHE to PHB, PHB to PHS (fall) and PHS to the fall of
-CLKC, in ns, lowest of the first five compute cycles of the power bench's sequence (schematic,
-the macro, a scratch deck that was not committed):
+The ctrl bench (`benches/ctrl.sp`, written by `benches/column_check.py`) runs the macro through a
+write of all ones and three decisions, with IN and THR reaching their new levels at t_V, and a
+second copy of the logic whose comparator never decides. PHE margin is PHE's rise less
+CLK rise + 1.0 ns; the gaps are the four steps PHS to PHB, PHB to PHE (rise), PHE to PHB, PHB to
+PHS (fall) and PHS to the fall of CLKC. Lowest of the three cycles, in ns
+(`signoff sim signoff/lirmac.toml ctrl --corner C --at temp=T`, schematic logic, extracted
+comparator and trim):
 
-| corner | PHS-PHB | PHB-PHE | PHE-PHB | PHB-PHS | PHS-CLKC |
-|---|---|---|---|---|---|
-| ff, 1.32 V, -40 C | 0.310 | 0.293 | 0.230 | 0.229 | 0.084 |
-| ss, 1.0 V, 125 C | 0.846 | 0.801 | 0.615 | 0.621 | 0.245 |
-| ss, 1.0 V, -40 C | 0.746 | 0.716 | 0.497 | 0.523 | 0.269 |
+| corner | PHE margin | PHS-PHB | PHB-PHE | PHE-PHB | PHB-PHS | PHS-CLKC | decision | fallback |
+|---|---|---|---|---|---|---|---|---|
+| ff, 1.32 V, -40 C | 0.247 | 0.331 | 0.702 | 0.322 | 0.205 | 0.092 | 0.74 | 1.25 |
+| tt, 1.2 V, 27 C | 0.830 | 0.496 | 1.015 | 0.489 | 0.303 | 0.141 | 1.10 | 1.87 |
+| ss, 1.0 V, -40 C | 1.929 | 0.834 | 1.473 | 0.849 | 0.422 | 0.292 | 2.35 | 3.74 |
+| ss, 1.0 V, 125 C | 2.340 | 0.922 | 1.830 | 0.923 | 0.542 | 0.271 | 2.12 | 3.56 |
 
-The input latches' G falls at CLK rise + 0.17 ns (ff, 1.32 V, -40 C), + 0.44 ns (ss, 1.0 V,
-125 C) and + 0.47 ns (ss, 1.0 V, -40 C), before IN may move. With nand2_1, or a nor2_1 and inv_1
-in front, G fell 0.50 to 0.69 ns after CLK rise at ss, 1.0 V, so the latch clocks stay nand2_2.
+Decision and fallback are counted from CLK fall; the decision is the logic's own detection
+(OUTP != OUTN), on inputs of a whole count or more. PHE rises at most 3.34 ns after CLK rise
+(ss, 125 C), which leaves the column 6.6 ns to settle before the strobe. The row pin_contract
+holds the PHE margin at ff, 1.32 V, -40 C, where the phase chain is fastest.
 
 ## Fallback
 
@@ -38,18 +46,8 @@ stage slow in the arming direction (four series devices) and fast in reset (four
 first stage is also the input gate (CLKC & !decision). A decision, or CLKC falling, resets the
 chain through the fast edges faster than the arming edge moves on. A last dlygate4sd2_1 sets the
 time at the fast end. After a fallback CLKC stays high, so the flag holds RUN clear until CLKC
-falls. fbn falls after CLK fall (the same scratch deck, column loads lumped, no decision):
-
-| corner | fallback after CLK fall |
-|---|---|
-| ss, 1.0 V, 125 C | 3.52 ns |
-| ss, 1.0 V, -40 C | 3.83 ns |
-| ff, 1.32 V, -40 C | 1.23 ns |
-| tt, 1.2 V, 27 C | 1.84 ns |
-
-A decision at CLK fall + 1.6 ns (ss), + 1.0 ns (tt) or + 0.6 ns (ff) gave no fallback on the same
-deck. The comparator's delay at 1 mV is 1.43 ns at ss, 1.0 V, -40 C (delay bench, schematic).
-The column bench counts fallbacks at every corner of its CI run.
+falls. The fallback times in the table above come from the same bench. The column bench counts
+fallbacks at every corner of its CI run.
 
 ## Power
 
@@ -81,8 +79,8 @@ input latches and their clocks are the largest part. Removing them is a change o
   Size 2 took 0.6 uW more at tt for no gain in the gaps.
 - PHBB is a buf_1 (buf_2 took 0.4 uW more), driving 16 plate-precharge gates of 0.5 um and their
   wire, about 18 fF.
-- phen is a buf_2: 21 RWL, TE and TEH gates of about 2.5 fF and about 60 um of wire over the rows
-  (10 fF estimated).
+- PHE is an inv_2 after the nand3: 21 and2 gates (RWL, TE, TEH) of about 2.5 fF and about 60 um
+  of wire over the rows (10 fF estimated).
 - CLKC is a buf_2: the comparator's clocked gates (2.5 um) and about 30 um of wire, a 0.1 ns edge
   like the comparator's own bench.
 - The write driver's inv_4 (2.96 um NMOS) pulls a bit line low well past a cell's pull-up at ss,
