@@ -10,22 +10,28 @@ below are from the runs of 2026-12-25 on the netlist of design note L9 (the NAND
 
 Each block's shortest bench where the specification's ranges cross: process against supply and
 temperature, and the MIM and resistor corners against the transistors' (`res`, `cap`; hbt is the
-kit's bipolar corner). Nominal devices. Verdict SIGNOFF PASS, every row met.
+kit's bipolar corner). Nominal devices. Run on commit 690bedd, with the pin contract without
+input latches: the inputs reach their levels at t_V and the column sequence holds P1's case
+(W = 0x00FF, IN 0xFF00 then 0xFFFF, THR 15 then 8). Verdict SIGNOFF FAIL: the kickback misses
+1.5 mV at ss_mim_bcs by 0.02 mV. The specification bounds kickback at the fast corner, where it
+is also missed (1.53 mV, listed in `signoff/pending`); this crossing is listed with it.
 
 | crossing | process, V, C, passives | column errors / margin | inl (LSB) | delay (ns) | kickback (mV) | offset after trim (mV) |
 |---|---|---|---|---|---|---|
-| ss_cold | ss, 1.0, -40, wcs | 0 / 13.96 mV | 0.0008 | 1.920 | 1.303 | 0.082 |
-| ss_hot | ss, 1.0, 125, wcs | 0 / 13.94 mV | 0.0011 | 1.675 | 1.108 | 0.094 |
-| ff_hot_low | ff, 1.0, 125, bcs | 0 / 13.66 mV | 0.0073 | 0.921 | 1.265 | 0.023 |
-| sf_high | sf, 1.32, -40, typical | 0 / 18.33 mV | 0.0009 | 0.789 | 1.442 | 0.023 |
-| fs_low | fs, 1.0, 125, typical | 0 / 13.82 mV | 0.0013 | 1.159 | 1.362 | 0.000 |
-| ss_mim_bcs | ss, 1.0, -40, MIM and resistors bcs | 0 / 13.75 mV | 0.0010 | 1.921 | 1.455 | 0.082 |
-| ff_mim_wcs | ff, 1.32, 125, MIM and resistors wcs | 0 / 18.40 mV | 0.0005 | 0.634 | 1.463 | 0.047 |
+| ss_cold | ss, 1.0, -40, wcs | 0 / 13.92 mV | 0.0008 | 1.920 | 1.401 | 0.082 |
+| ss_hot | ss, 1.0, 125, wcs | 0 / 13.97 mV | 0.0011 | 1.675 | 1.117 | 0.082 |
+| ff_hot_low | ff, 1.0, 125, bcs | 0 / 13.67 mV | 0.0073 | 0.921 | 1.294 | 0.012 |
+| sf_high | sf, 1.32, -40, typical | 0 / 18.34 mV | 0.0009 | 0.789 | 1.423 | 0.035 |
+| fs_low | fs, 1.0, 125, typical | 0 / 13.79 mV | 0.0013 | 1.159 | 1.360 | 0.012 |
+| ss_mim_bcs | ss, 1.0, -40, MIM and resistors bcs | 0 / 13.75 mV | 0.0010 | 1.921 | **1.520** | 0.082 |
+| ff_mim_wcs | ff, 1.32, 125, MIM and resistors wcs | 0 / 18.42 mV | 0.0005 | 0.634 | 1.458 | 0.059 |
 
 Limits: 0 errors, 0.15 LSB, 2 ns, 1.5 mV, 5 mV. The column's margin is the smallest |SUM - REF|
-at a strobe over its 87 decisions; no decision needed the fallback. The offset here is on nominal
+at a strobe over its 88 decisions; no decision needed the fallback. P1's case gave no error at
+ss_hot (ss, 1.0 V, 125 C), the crossing that the review names. The offset here is on nominal
 devices (trim code 16 at every crossing), so it shows the trim's walk alone; mismatch is in the
-offset row of CI and in the two records below.
+offset row of CI and in the two records below. With the input latches (the run before this one)
+the kickback was 1.108 to 1.463 mV at the same crossings.
 
 ## The trimmed column under mismatch (`make mismatch-column`)
 
@@ -70,3 +76,43 @@ step read at each point (one code either side) falls from 0.52 to 0.57 mV at 1.3
 0.15 mV at ss, 1.0 V, -40 C: the trim's weight follows the tail current. The offset row itself
 holds (1.57 mV worst of 120 draws in the CI run of 8cfc539, extracted) because the raw offsets of the draws
 are small.
+
+## The model's long runs (`make model-records`)
+
+The model bench characterises the comparator and trim (extracted) and the column (schematic) at
+tt (1.2 V, 27 C) and ss (1.0 V, -40 C), and the real-number model (`model/lirmac_model.sv`) then
+runs in Icarus on those parameters. Each trip point is run at the corner's raw offset (code 16,
+nominal devices) and at +5 and -5 mV, the offset row's limit, and each with the corner's .noise
+estimate and with 1 mV rms, the noise row's limit. Every N from 0 to 16 is decided against every
+T from 0 to 15, 200 times each (54,400 decisions), then 1,000,000 random IN, W and THR words. The
+margin is the smallest noiseless distance of the comparator's input from its trip point. Run on
+commit 690bedd; model figures, on parameters from the extracted comparator and schematic column.
+
+| corner | trip point (mV) | noise (mV rms) | errors, every N against every T | worst margin (mV) | errors, random sequence |
+|---|---|---|---|---|---|
+| tt | -0.007 | 0.150 / 1.000 | 0 / 0 | 16.72 | 0 / 0 |
+| tt | +5.000 | 0.150 / 1.000 | 0 / 0 | 11.73 | 0 / 0 |
+| tt | -5.000 | 0.150 / 1.000 | 0 / 0 | 11.73 | 0 / 0 |
+| ss | -0.081 | 0.103 / 1.000 | 0 / 0 | 13.93 | 0 / 0 |
+| ss | +5.000 | 0.103 / 1.000 | 0 / 0 | 9.05 | 0 / 0 |
+| ss | -5.000 | 0.103 / 1.000 | 0 / 0 | 9.01 | 0 / 0 |
+
+Parameters at tt: gain 33.46 mV a count, column offset -0.002 mV, t0 0.741 ns, tau 0.019 ns. At
+ss: 28.06 mV, -0.018 mV, 1.568 ns, 0.053 ns. The model's column is linear by construction, so
+this record sets noise and offset against the margin; the inl row covers linearity on the
+transistors.
+
+The regeneration law is fitted at 3 and 10 mV beyond the trip point, both signs. From about
+30 mV up the extracted comparator decides faster than the law (100 mV: 0.653 ns at tt against the
+law's 0.785 ns, 20 % apart; 28 % at ss), so a fit at 10 and 100 mV made tau about four times too
+large and missed the model row at ss (20.16 % at 1 mV). With the 3 and 10 mV fit the 1 mV
+prediction is 0.07 % off at tt and 0.91 % at ss (`delay_error_pct`); the bench prints the 100 mV
+error as `delay_error_100mv_pct`, which no row reads.
+
+## The trim transfer (`make trim-transfer`)
+
+The trip point with TEST off at each of the 32 codes, tt, 1.2 V, 27 C, nominal devices, extracted
+comparator and trim (`offset.py codes`, bisection to 10 uV; run on commit 690bedd). It runs from
+-6.314 mV at code 0 to +5.704 mV at code 31, monotonic, 0.388 mV a code on average. Every step
+lies between 0.372 and 0.427 mV except the MSB's, 0.598 mV from code 15 to 16: a DNL of 0.55
+step there, against the plan's half step. The curve is `doc/plot_trim.png`.
