@@ -182,11 +182,12 @@ proc tracks {y0 nets} {
 # neighbours.
 set half_width 8.6
 set rail_low 0.0
-set clock_drains_p [tracks 1.2 {CKFB CKF CKSB CKS}]
+# An empty name leaves its track free.
+set clock_drains_p [tracks 1.2 {{} {} CKSB CKS}]
 set clock_p 3.3
-set clock_gates [tracks 6.25 {CLKC CKFB CKSB}]
+set clock_gates [tracks 6.25 {CLKC {} CKSB}]
 set clock_n 8.2
-set clock_drains_n [tracks 9.6 {TAIL CKFB CKF CKSB CKS}]
+set clock_drains_n [tracks 9.6 {TAIL {} {} CKSB CKS}]
 set rail_vss 12.05
 set gates_b [tracks 13.25 {{INP INN}}]
 set row_b 14.16
@@ -226,10 +227,8 @@ rail -$half_width $half_width $rail_high psd
 set vdd_rail_low [list [expr {$rail_low + 0.8}] rail]
 set vss_rail_n [list $rail_vss rail]
 foreach {p n gxc out in w_p w_n} {
-    MK1P MK1N -3.0 CKFB CLKC 1 0.5
-    MK2P MK2N -1.8 CKF CKFB 2 1
     MK3P MK3N 1.8 CKSB CLKC 0.5 0.3
-    MK4P MK4N 3.0 CKS CKSB 0.2 0.5
+    MK4P MK4N 3.0 CKS CKSB 0.4 0.5
 } {
     set e [expr {$w_p < 0.3 ? 0.435 : 0.405}]
     island $p p [expr {$gxc - $e}] $clock_p $w_p 0.13 [list $out $in VDD] u 5.55
@@ -243,11 +242,9 @@ island M0 n -0.405 $clock_n 0.5 0.13 {TAIL CLKC VSS} d 7.95
 hook gates M0 $clock_gates
 hook strips M0 [dict merge $clock_drains_n [dict create VSS $vss_rail_n]]
 
-vert CKFB -1.6 [list [dict get $clock_drains_p CKFB] [dict get $clock_gates CKFB] [dict get $clock_drains_n CKFB]]
 vert CKSB 1.6 [list [dict get $clock_drains_p CKSB] [dict get $clock_gates CKSB] [dict get $clock_drains_n CKSB]]
 vert TAIL 0 [list [dict get $clock_drains_n TAIL] $tail_b]
 foreach s {-1 1} {
-    vert CKF [expr {$s * 2.6}] [list [dict get $clock_drains_p CKF] [dict get $clock_drains_n CKF]] 9.6
     vert CKS [expr {$s * 3.8}] [list [dict get $clock_drains_p CKS] [dict get $clock_drains_n CKS]] 2.0
 }
 
@@ -257,9 +254,9 @@ foreach s {-1 1} {
     set q [expr {$s < 0 ? 0 : 1}]
     mim [expr {$q ? 2.0 : -4.9}] 3.5 2.9
     mim [expr {$q ? 2.85 : -4.05}] 7.9 1.2
-    # Bottom plate taps (x, via3, via4, plate edge): CKS under CCP2, CKF over CCP1.
+    # Bottom plate taps (x, via3, via4, plate edge): CKS under CCP2, CLKC over CCP1.
     # Each via4 stays 0.85 um clear of the MiM.
-    foreach {x y1 y2 y3} {3.8 2.0 2.5 2.9 2.6 9.6 10.05 9.7} {
+    foreach {x y1 y2 y3} {3.8 2.0 2.5 2.9 4.6 9.6 10.05 9.7} {
         set x [expr {$s * $x}]
         rect m5 [expr {$x - 0.25}] [expr {min($y2, $y3) - 0.3}] [expr {$x + 0.25}] [expr {max($y2, $y3)}]
         rect m4 [expr {$x - 0.2}] [expr {min($y1, $y2) - 0.2}] [expr {$x + 0.2}] [expr {max($y1, $y2) + 0.2}]
@@ -385,7 +382,7 @@ foreach {net layer x y} {
 }
 foreach {net layer x y} {
     TAIL m3 0 11.0  DIPB m3 -3.9 32.0  DINB m3 3.9 32.0  SWN m3 -2.2 32.0  SWP m3 2.2 32.0
-    CKF m3 -2.6 8.0  CKS m3 -3.8 8.0  CKFB m3 -1.6 8.0  CKSB m3 1.6 8.0
+    CKS m3 -3.8 8.0  CKSB m3 1.6 8.0
 } {
     box [grid $x]um [grid $y]um [grid $x]um [grid $y]um
     label $net c $layer

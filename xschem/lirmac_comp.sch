@@ -8,7 +8,7 @@ T {lirmac_comp: double-tail comparator after H. Jeon and Y.-B. Kim, "A Low-offse
 Dynamic Latched Comparator", section 3 and figure 3: NMOS input stage, inverter pair Di -> Di', NMOS-regenerating latch.
 CLKC = 0: reset, Di at VDD, Di' at 0, OUTP = OUTN = VDD. CLKC = 1: the pair integrates on Di; DIP falls first
 when V(INP) > V(INN), DIPB rises first and M12 pulls OUTN down.
-Added to the paper's circuit against kickback: neutralisers MXP, MXN and MIMs CCP1 .. CCN2 on local clock copies CKF, CKS.
+Added to the paper's circuit against kickback: neutralisers MXP, MXN and MIMs CCP1, CCN1 on CLKC and CCP2, CCN2 on the slow clock copy CKS.
 Junction areas: W x 0.34 um a strip, inner finger strips counted like end strips (an over-estimate).} -1220 -860 0 0 0.3 0.3 {}
 C {ipin.sym} -1220 550 0 0 {name=p1 lab=CLKC}
 C {ipin.sym} -1220 280 0 0 {name=p2 lab=INP}
@@ -200,7 +200,8 @@ C {sg13g2_pr/cap_cmim.sym} -780 340 0 0 {name=CCP1 model=cap_cmim w=1.2e-6 l=1.2
 N -600 280 -600 310 {lab=INP}
 N -600 370 -600 690 {lab=CKS}
 N -780 280 -780 310 {lab=INP}
-N -780 370 -780 410 {lab=CKF}
+N -780 370 -780 410 {lab=CLKC}
+C {lab_pin.sym} -780 410 3 0 {name=l24 lab=CLKC}
 C {sg13g2_pr/cap_cmim.sym} 600 340 0 1 {name=CCN2 model=cap_cmim w=2.9e-6 l=2.9e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 780 340 0 1 {name=CCN1 model=cap_cmim w=1.2e-6 l=1.2e-6 m=1 spiceprefix=X}
 N 600 280 600 310 {lab=INN}
@@ -208,50 +209,22 @@ N 600 370 600 420 {lab=CKS}
 N 600 420 640 420 {lab=CKS}
 C {lab_pin.sym} 640 420 2 0 {name=l22 lab=CKS}
 N 780 280 780 310 {lab=INN}
-N 780 370 780 420 {lab=CKF}
-N 780 420 820 420 {lab=CKF}
-C {lab_pin.sym} 820 420 2 0 {name=l23 lab=CKF}
+N 780 370 780 420 {lab=CLKC}
+N 780 420 820 420 {lab=CLKC}
+C {lab_pin.sym} 820 420 2 0 {name=l23 lab=CLKC}
 
 T {CLOCK COPIES} -1140 230 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1120 350 0 0 {name=MK1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.34p ad=0.34p ps=2.68u pd=2.68u"}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1120 470 0 0 {name=MK1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.17p ad=0.17p ps=1.68u pd=1.68u"}
-C {sg13g2_pr/sg13_lv_pmos.sym} -980 350 0 0 {name=MK2P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.68p ad=0.68p ps=4.68u pd=4.68u"}
-C {sg13g2_pr/sg13_lv_nmos.sym} -980 470 0 0 {name=MK2N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.34p ad=0.34p ps=2.68u pd=2.68u"}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1120 630 0 0 {name=MK3P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.17p ad=0.17p ps=1.68u pd=1.68u"}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1120 750 0 0 {name=MK3N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.102p ad=0.102p ps=1.28u pd=1.28u"}
-C {sg13g2_pr/sg13_lv_pmos.sym} -980 630 0 0 {name=MK4P l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.068p ad=0.068p ps=1.08u pd=1.08u"}
+C {sg13g2_pr/sg13_lv_pmos.sym} -980 630 0 0 {name=MK4P l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.136p ad=0.136p ps=1.48u pd=1.48u"}
 C {sg13g2_pr/sg13_lv_nmos.sym} -980 750 0 0 {name=MK4N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.17p ad=0.17p ps=1.68u pd=1.68u"}
-N -1140 350 -1140 470 {lab=CLKC}
-N -1140 470 -1140 630 {lab=CLKC}
+N -1140 550 -1140 630 {lab=CLKC}
 N -1140 630 -1140 750 {lab=CLKC}
 N -1220 550 -1140 550 {lab=CLKC}
-N -1100 350 -1100 320 {lab=VDD}
-N -960 350 -960 320 {lab=VDD}
-N -1100 320 -1100 300 {lab=VDD}
-N -960 320 -960 300 {lab=VDD}
-N -1100 300 -900 300 {lab=VDD}
-C {lab_pin.sym} -900 300 2 0 {name=l24 lab=VDD}
-N -1100 470 -1100 500 {lab=VSS}
-N -960 470 -960 500 {lab=VSS}
-N -1100 500 -1100 520 {lab=VSS}
-N -960 500 -960 520 {lab=VSS}
-N -1100 520 -900 520 {lab=VSS}
-C {lab_pin.sym} -900 520 2 0 {name=l25 lab=VSS}
-N -1100 380 -1100 440 {lab=CKFB}
-N -1100 410 -1000 410 {lab=CKFB}
-N -1000 350 -1000 470 {lab=CKFB}
-C {lab_wire.sym} -1050 410 0 0 {name=l26 lab=CKFB}
-N -960 380 -960 440 {lab=CKF}
-N -960 410 -780 410 {lab=CKF}
-C {lab_wire.sym} -920 410 0 0 {name=l27 lab=CKF}
 N -1100 630 -1100 600 {lab=VDD}
 N -960 630 -960 600 {lab=VDD}
 N -1100 600 -1100 580 {lab=VDD}
@@ -291,15 +264,13 @@ T {Sw to VDD in reset,
 so both start equal} -570 -366 0 1 0.2 0.2 {}
 T {neutraliser 10 x 1/0.13: cancels
 the Miller kick of the Di split} -430 443 0 0 0.2 0.2 {}
-T {fast part: 2.5 fF x VDD
-as the tail falls} -770 222 0 0 0.2 0.2 {}
+T {fast part on CLKC: 2.5 fF x VDD,
+which ends as the tail falls} -770 222 0 0 0.2 0.2 {}
 T {ramp part: 13 fF
 x VDD over the
 Di fall} -590 440 0 0 0.2 0.2 {}
 T {SUM's unselected plates float at the strobe and REF's do not,
 so a common kick turns about half differential. CCP, CCN take it
 to about 0.5 mV at ff.} -560 545 0 0 0.2 0.2 {}
-T {CKF about 25 ps
-behind the tail (ff)} -860 445 0 0 0.2 0.2 {}
-T {weak 0.2 um pull-up:
-CKS ramps over 0.35 ns} -860 608 0 0 0.2 0.2 {}
+T {weak 0.4 um pull-up: CKS starts
+while the tail still falls} -860 608 0 0 0.2 0.2 {}

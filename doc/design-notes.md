@@ -71,6 +71,27 @@ the +-19 mV input for 30 ps as the tail falls): the tail's fall reaches the inpu
 pair's gate-source capacitances, which differ with the input, and the compensation MIMs return
 only the common part. Not met after three attempts; listed in signoff/pending with this analysis.
 
+**C9. Kickback, attempt 4: the fast MIMs move to CLKC; 1.20 / 1.07 mV extracted (row 1.5 mV).**
+Cause, from a probe of the kickback deck with the extracted comparator at ff, -40 C (the N = 0 and
+N = 1 cycles aligned on CLKC's mid-point and split into the part of REF - SUM that follows the
+input's sign and the part that does not). The odd part peaks at 1.0 mV 60 ps after CLKC's
+mid-point and settles to 0.55 mV. The even part follows the slope of the common kick, since REF
+answers a fast kick a little sooner than SUM: it was -0.4 mV while the tail's fall pulled both
+inputs down 3.3 mV in 30 ps, then +0.6 mV while CKF, 40 ps later, lifted them 8 mV. In the N = 0
+cycle that second lobe landed on the odd peak (1.48 mV). Fix: CCP1 and CCN1 hang on CLKC, so their
+kick is over before the tail falls, while the odd part is still zero; CKF's inverters MK1, MK2
+go; the pull-up of CKS goes from 0.2 to 0.4 um, so that its ramp starts while the tail still falls.
+Run: `signoff sim signoff/lirmac.toml kickback --corner ff`, comparator and trim extracted: 1.204
+/ 1.066 mV at -40 / 125 C (from 1.527 / 1.406); kick_cm_mv 8.6 / 8.4 (from 5.4 / 4.0), as CLKC's
+kick now comes before the tail's. The delay row holds at 1.916 / 1.673 ns (from 1.920 / 1.675).
+Tried on the extracted netlist edited by hand, same deck at ff, -40 C, and dropped: an NMOS of
+2/0.5 um from each input to CKF in place of its MIM (its channel vanishes as CKF rises and returns
+charge with the input's sign), which cut the settled odd part to 0.3 mV but not its peak, CKF being
+late, and doubled the common kick (1.86 mV); CKF's inverters skewed to fire earlier (1.41 to 1.52
+mV); the fast MIM split between CLKC and CKF (1.40 to 1.49 mV); the MIMs on CLKC with CKS as it was
+(1.31 mV). What is left is the odd peak of about 1.0 mV. A device that returns it must be on in
+reset, and that load on the inputs costs column gain.
+
 ## Column (lirmac_bitcell, lirmac_prech, lirmac_thresh, lirmac_column)
 
 **K1. The VCM switches were too weak at ss, -40 C, 1.0 V.** The first transmission gates

@@ -171,6 +171,20 @@ All schematic, `signoff sim signoff/lirmac.toml kickback --corner ff` (both temp
   0.0010; `--corner sf` gain_mv 28.67 (R6: at least 28), inl_lsb 0.0011. The gain at tt was 35.44
   before the neutralisers (about 20 fF of gate on each input).
 
+### Kickback attempt 4 (fast MIMs on CLKC)
+
+Comparator and trim extracted. Design note C9 has the cause.
+- `signoff sim signoff/lirmac.toml kickback --corner ff`: kickback_mv 1.204 / 1.066 at -40 / 125 C,
+  atten_pct 0.80 / 2.13, kick_even_mv 0.13 / 0.11, kick_cm_mv 8.6 / 8.4 (before: 1.527 / 1.406,
+  atten_pct 0.78 / 2.11, kick_even_mv 0.10 / 0.07, kick_cm_mv 5.4 / 4.0); 66 s for both.
+- `signoff run signoff/lirmac_core.toml`: DRC clean, LVS match, delay 1.916 ns at -40 C and 1.673 ns
+  at 125 C (ss, 1.0 V); SIGNOFF PASS in 63 s. `signoff sim signoff/lirmac.toml delay --corner ss`
+  gives the same figures.
+- `signoff sim signoff/lirmac.toml noise --corner ff`: 0.204 mV rms.
+- `signoff sim signoff/lirmac.toml column --corner ss`: 0 errors of 88 decisions, margin 13.92 mV,
+  no fallback; 7 min 47 s. `ctrl --corner ff --at temp=-40`: phe_margin_ns 0.247. `inl --corner sf`:
+  gain_mv 27.86, inl_lsb 0.00093 (the inputs' load is unchanged).
+
 ### Planted +8 mV on the current comparator and trim (R8, S1)
 
 Schematic, nominal devices, a scratch copy of signoff/lirmac.toml whose offset command is

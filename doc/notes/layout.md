@@ -22,13 +22,14 @@ capacitance only), unless it says otherwise.
 - DIP and DIN cross once in the channel between the rows and leave as mirror images. INP and INN
   cross once with equal Metal3 lengths.
 - The neutralisers sit beside their Di nodes, mirrored, with their gates on the pair's gate track.
-  The compensation MIMs are mirrored over the clock copies, top plates on TopMetal1.
+  The compensation MIMs are mirrored over the clock copy, top plates on TopMetal1; the small pair
+  takes CLKC from its vertical.
 - The latch pairs (M3/M4, M5/M7, M6/M8, M9 to M18) are mirrored about the cell's axis, not in
   common centroid. A VSS track on each side of the output crossing gives OUTP and OUTN the same
   neighbours.
 - Substrate ties run across the cell at y = 12.05 um and at the top, n-well ties in both wells.
 - Ports are on Metal3 (DIP/DIN at x = -+6.0 um, INP/INN at -+7.0 um). The inner nets TAIL, DIPB,
-  DINB, SWP, SWN, CKF, CKS, CKFB and CKSB are labelled, so the extracted netlist keeps their names.
+  DINB, SWP, SWN, CKS and CKSB are labelled, so the extracted netlist keeps their names.
 - Extracted wiring: DIP and DIN 7.6 fF each, DIPB and DINB 5.2, OUTP and OUTN 7.0 and 7.1, SWP
   and SWN 3.7, TAIL 8.4, INP and INN 13.9 and 13.8 fF.
 
