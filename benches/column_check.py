@@ -439,7 +439,8 @@ def power_deck():
 
 def ctrl_deck():
     """Phase order of the control logic on the macro, with PHE against t_V,
-    and the fallback time of a second copy whose comparator never decides."""
+    DOUT of each decision, and the fallback time of a second copy whose
+    comparator never decides."""
     slots = sequence("ctrl")
     judged = [(k, s) for k, s in enumerate(slots) if s["kind"] == "compute" and s["check"]]
     L = _head("lirmac ctrl: phase gaps, PHE against t_V and the fallback time", slots, False,
@@ -458,10 +459,11 @@ def ctrl_deck():
     L += [".tran 10p %s 0 %s" % (_fmt_t(tend), _fmt_t(TMAX)),
           ".control",
           "set num_threads=1",
-          "save v(clk) %s %s %s v(xdut.xm.clkc) v(xdut.xm.xctrl.decn) v(xfb.fb) v(vdd)" % (phs, phb, phe),
+          "save v(clk) %s %s %s v(xdut.xm.clkc) v(xdut.xm.xctrl.decn) v(xfb.fb) v(dout) v(vdd)" % (phs, phb, phe),
           "run",
           "let q_h = vecmax(v(vdd)) / 2",
-          "let q_bad = 0"]
+          "let q_bad = 0",
+          "let q_err = 0"]
     gaps = ("phs_phb", "phb_phe", "phe_phb", "phb_phs", "phs_clkc", "phe_tv", "fallback")
     L += ["let q_min_%s = 1" % g for g in gaps]
     for k, s in judged:
@@ -493,15 +495,23 @@ def ctrl_deck():
               "let q_g_phe_tv = q_phe0 - (q_clk + %.4e)" % TV,
               "let q_g_fallback = q_fb - q_clkf"]
         L += ["if q_g_%s < q_min_%s\n  let q_min_%s = q_g_%s\nend" % (g, g, g, g) for g in gaps]
-        L += ["let q_d = (q_dec - q_clkf) * 1e9",
-              "echo \"ctrl cycle %d decision after CLK fall $&q_d ns\"" % k]
+        L += ["let q_dv = -1",
+              "meas tran q_dv find v(dout) at=%.6e" % (tf + DOUT_VALID),
+              "if q_dv < -0.5",
+              "  echo \"ctrl: DOUT missing in cycle %d\"" % k,
+              "  let q_bad = 1",
+              "end",
+              "let q_got = q_dv > q_h",
+              "let q_err = q_err + abs(q_got - %d)" % expected(s["N"], s["THR"]),
+              "let q_d = (q_dec - q_clkf) * 1e9",
+              "echo \"ctrl cycle %d decision after CLK fall $&q_d ns, DOUT $&q_dv V\"" % k]
     L += ["if q_bad > 0",
           "  echo \"ctrl: a measure failed; no figure\"",
           "else"]
     for g in gaps:
         L += ["  let q_ns = q_min_%s * 1e9" % g,
               "  echo \"%s_ns = $&q_ns\"" % ("phe_margin" if g == "phe_tv" else g)]
-    L += ["end", ".endc", ".end"]
+    L += ["  echo \"errors = $&q_err\"", "end", ".endc", ".end"]
     return "\n".join(L) + "\n"
 
 
