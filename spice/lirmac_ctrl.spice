@@ -37,7 +37,6 @@ XPHEA pn0 r0 r4 tstb VDD VSS sg13g2_nand3_1
 XPHE  PHE pn0 VDD VSS sg13g2_inv_2
 * PHE wire over the 16 rows
 XCW1  PHE VSS cparasitic c=10f
-XLO   lo VDD VSS sg13g2_tielo
 
 * CLKC
 XCK   clkc_i CLK PHS VDD VSS sg13g2_nor2_1
@@ -57,22 +56,20 @@ XF6   fbn f5 VDD VSS sg13g2_dlygate4sd2_1
 XFB   fb fbn VDD VSS sg13g2_inv_1
 
 * DECISION
-* Each comparator output sees an inv_1, a nand2_1 and a nand2_2 input, the same
-* on both sides, so the latch's two nodes are loaded alike.
-XOPB  opb OUTP VDD VSS sg13g2_inv_1
-XONB  onb OUTN VDD VSS sg13g2_inv_1
+* The comparator's outputs see only these two inverters, whose input load is
+* the same whatever the latch holds (design note L13).
+XOPB  opb OUTP VDD VSS sg13g2_inv_4
+XONB  onb OUTN VDD VSS sg13g2_inv_4
 XDEC  decn opb onb VDD VSS sg13g2_xnor2_1
 
 * DOUT LATCH
-* NAND SR latch straight on the comparator's outputs, which rest high in reset.
-* DOUT is a second copy of q's gate, so it rises one gate after OUTN falls and
-* falls two after OUTP falls, and the pin's load stays off the latch.
-XSRQ  q OUTN qb VDD VSS sg13g2_nand2_1
-XSRQB qb OUTP q VDD VSS sg13g2_nand2_1
-* nand2_2: drives the 10 fF pin load
-XDOUT DOUT OUTN qb VDD VSS sg13g2_nand2_2
-* dummy, output held high: OUTP's match of XDOUT's input
-XDUM  dum OUTP lo VDD VSS sg13g2_nand2_2
+* NOR SR latch on the inverted outputs, which rest low in reset. DOUT is a
+* second copy of q's gate, so it falls one gate after opb rises and rises two
+* after onb rises, and the pin's load stays off the latch.
+XSRQB qb onb q VDD VSS sg13g2_nor2_2
+XSRQ  q opb qb VDD VSS sg13g2_nor2_1
+* nor2_2: drives the 10 fF pin load
+XDOUT DOUT opb qb VDD VSS sg13g2_nor2_2
 
 * INPUT GATING
 * IN and THR come straight from the host, valid from CLK rise + 1.0 ns, so

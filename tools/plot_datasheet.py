@@ -86,6 +86,7 @@ def plot_delay(run, out):
         xs = [10 ** (k / 20) for k in range(-20, 41)]
         ax.plot(xs, [t0 + tau * math.log(1000.0 / x) for x in xs], "-", lw=0.8, color=line.get_color())
     ax.set_xscale("log")
+    ax.set_title("points: extracted comparator; lines: model, fitted at 3 and 10 mV", fontsize=8)
     style(ax, "input beyond the trip point (mV)", "CLKC to output (ns)")
     ax.legend(fontsize=7)
     fig.tight_layout()
@@ -113,7 +114,7 @@ def plot_offset(run, out):
     for x in (-5, 5):
         ax.axvline(x, color="k", ls="--", lw=0.8)
     style(ax, "offset (mV)", "count")
-    ax.legend(fontsize=7)
+    ax.legend(fontsize=7, loc="upper left")
     fig.tight_layout()
     fig.savefig(os.path.join(out, "plot_offset.png"), dpi=90)
     plt.close(fig)

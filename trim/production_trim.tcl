@@ -66,17 +66,14 @@ RS VDDS VDD 1
 * OUTPUT LOADS
 CLP OUTP 0 10f
 CLN OUTN 0 10f
-XLPN YP OUTP 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
-XLPP YP OUTP VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
-XLNN YN OUTN 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
-XLNP YN OUTN VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
 
-* DOUT LATCH
-XSRQ Q OUTN QB VDD 0 sg13g2_nand2_1
-XSRQB QB OUTP Q VDD 0 sg13g2_nand2_1
-XDOUT DOUT OUTN QB VDD 0 sg13g2_nand2_2
-XDUM DUM OUTP LO VDD 0 sg13g2_nand2_2
-XLO LO VDD 0 sg13g2_tielo
+* DECISION AND DOUT LATCH
+XOPB OPB OUTP VDD 0 sg13g2_inv_4
+XONB ONB OUTN VDD 0 sg13g2_inv_4
+XDEC DECN OPB ONB VDD 0 sg13g2_xnor2_1
+XSRQB QB ONB Q VDD 0 sg13g2_nor2_2
+XSRQ Q OPB QB VDD 0 sg13g2_nor2_1
+XDOUT DOUT OPB QB VDD 0 sg13g2_nor2_2
 CDOUT DOUT 0 10f
 }
 }
@@ -89,13 +86,15 @@ proc ::trim::preamble {title header netlist} {
 
 # One strobe at a fixed code, as the offset bench makes it: VCM +- dv/2,
 # CLKC rising at 0.5 ns, outputs read at the end of the run. The DOUT latch
-# loads OUTP and OUTN unequally in its two states, so the trip point follows
-# the previous decision, and the latch starts in the state that decision
-# (last) leaves. Left to itself the operating point picks either state.
+# starts in the state that the previous decision (last) leaves, so a latch
+# that loaded OUTP and OUTN by its state would show as hysteresis. Left to
+# itself the operating point picks either state. Without the inverters'
+# outputs in the nodeset it fell back to gmin stepping and left the latch
+# at mid-rail.
 proc ::trim::strobe_deck {header netlist dv code test vos last} {
     set vdd [header_vdd $header]
     set lines [list [preamble "lirmac production trim, one strobe" $header $netlist]]
-    lappend lines [format {.nodeset v(q)=%s v(qb)=%s v(dout)=%s} \
+    lappend lines [format {.nodeset v(q)=%s v(qb)=%s v(dout)=%s v(opb)=0 v(onb)=0} \
         [expr {$last ? $vdd : 0}] [expr {$last ? 0 : $vdd}] [expr {$last ? $vdd : 0}]]
     lappend lines "* SOURCES" \
         [format {.param dv=%.9g vos=%.9g} $dv $vos] \

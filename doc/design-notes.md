@@ -261,6 +261,60 @@ then 0xFFFF, THR 15 then 8). Two failures on the way:
   40 uW, is missed by 5.3 uW: the two added delay cells and the and2 gates' inner stage take part
   of what the latches gave back.
 
+**L13. The comparator's trip point followed the previous decision by 0.42 to 0.48 mV**, about one
+trim step (0.39 mV), in the trim bench's ten seeds at tt, 1.2 V, 27 C. Cause: the NAND SR latch
+of L9 sat on OUTP and OUTN, and a NAND input held at VDD loads its node by the state of the other
+input: with the series NMOS below it on, its channel sits at ground; with it off, the channel
+floats up towards the output. So each output's load, as both fall together at the strobe,
+depended on the stored decision. The comparator alone (the offset bench's strobe deck, no latch)
+shows none. Fix: OUTP and OUTN drive only the inverters XOPB and XONB, now inv_4, whose input
+load is the same in either state, and DOUT is taken by a NOR SR latch on the inverters' outputs,
+which rest low in reset. DOUT is a nor2_2 copy of q's gate: it falls two gates after OUTP and
+rises three after OUTN. The dummy nand2_2 and its tie cell are gone. The production trim's decks
+(trim/production_trim.tcl) carry the same stage with XDEC, and set the inverters' outputs in the
+strobe deck's nodeset as well: without them the operating point fell back to gmin stepping and
+left the latch at mid-rail.
+
+Hysteresis, trip point at code 16 with the latch stored at 1 and at 0, nominal devices, tt,
+1.2 V, 27 C, bisected to 1 uV (a scratch Tcl script calling trim/production_trim.tcl's `trip`,
+run by `signoff sim` as a command bench on the extracted comparator and trim, not committed):
+0.450 mV before (trips -0.121 and +0.329 mV), -0.001 mV after (-0.0004 and -0.0015 mV). The trim
+bench (`signoff sim signoff/lirmac.toml trim --corner tt`, ten seeds) now prints -0.006 to
++0.006 mV, which is its bisection's resolution (10 and 20 uV), with residuals of 0.12 to 0.51
+steps.
+
+DOUT from CLK fall, rise / fall in ns, the latest of the ctrl bench's three decisions (N = 16,
+T = 15; N = 0, T = 0; N = 8, T = 7). The runs used a scratch copy of benches/ctrl.sp that also
+measures DOUT's crossings, not committed (`signoff sim` at each corner, extracted comparator and
+trim):
+
+| inverters | set gate | DOUT gate | ss, 1.0 V, -40 C | sf, 1.0 V, -40 C | tt | ff, 1.32 V, 125 C | fs, 1.32 V, 125 C |
+|---|---|---|---|---|---|---|---|
+| NAND SR latch on OUTP, OUTN (before) | | | 2.196 / 2.349 | | | | |
+| inv_2 | nor2_1, dummy nor2_2 on onb | nor2_2 | 2.415 / 2.252 | | | | |
+| inv_2 | nor2_1 | nor2_2 | 2.394 / 2.252 | | | | |
+| inv_2 | nor2_2 | nor2_2 | 2.368 / 2.253 | | | | |
+| inv_2 | nor2_2 | two nor2_2 | 2.355 / 2.264 | | | | |
+| inv_4 | nor2_1 | nor2_2 | 2.381 / 2.231 | | | | |
+| inv_4 | nor2_2 | nor2_2 (kept) | 2.350 / 2.231 | 1.796 / 1.705 | 1.106 / 1.039 | 0.810 / 0.759 | 0.989 / 0.924 |
+
+DOUT's rising edge is now the later one, 2.350 ns at ss, 0.150 ns inside the 2.5 ns, against
+2.349 ns (its falling edge) before. The outputs cross mid-rail when they did before (2.06 to
+2.08 ns, within 3 ps), as an inv_4 input is as wide as the three gate inputs it replaced; the
+two gates added to the rising path cost 0.15 ns. The logic's own detection (XDEC), now behind an
+inv_4 in place of an inv_1, comes at 2.32 ns against 2.35. The whole column at ss and sf: 0
+errors of 88 decisions, no fallback, margins 13.922 and 13.866 mV (`signoff sim
+signoff/lirmac.toml column --corner ss`, and `sf`, 7.8 minutes each). DOUT as read at CLK fall +
+2.5 ns was past 90 % of its swing: a rising DOUT at ss had reached 0.91 to 0.93 V of 1.0 V, a
+falling one 2 mV; at sf every read was within 1 mV of a rail. The pin contract's PHE margin is
+0.2446 ns at ff, 1.32 V, -40 C (`signoff sim signoff/lirmac.toml ctrl --corner ff --at
+temp=-40`); the other corners are in doc/notes/ctrl.md. Power at tt, 1.2 V, 50 MS/s (`signoff
+sim signoff/lirmac.toml power --corner tt`): power_uw 91.92 and power_ctrl_uw 46.45, against
+90.82 and 45.40 with the NAND latch (the same command on the previous commit): the inv_4 pair
+and the larger gates on its outputs take 1.05 uW more. An inv_2 pair took 0.69 uW less (power_uw
+91.23, power_ctrl_uw 46.18) for DOUT 0.018 ns later at ss; the inv_4 pair was kept for the
+margin.
+
 ## Layout (lirmac_comp, lirmac_trim)
 
 **Y1. The first clean comparator layout was 0.4 ns slow: 2.20 ns at ss, 1.0 V, -40 C.** Cause:

@@ -10,7 +10,7 @@ CLK rise, and TEST is static through a test sequence.
 |---|---|
 | CLK rises | RUN is set; PHS opens, PHB D + dB later, PHE 4 D later, after t_V (RWL[i] = IN[i] & PHE, TE[k] = THR[k] & PHE, TEH = PHE) |
 | CLK falls | CLKC = !CLK & !PHS rises: the strobe. Nothing else moves |
-| decision | DOUT is taken by a NAND SR latch straight on the comparator's outputs, DOUT from a second copy of its set gate (design note L9); DONE clears RUN; PHE falls at once, PHB D + dB later, PHS 2 D later, CLKC one gate after PHS |
+| decision | DOUT is taken by a NOR SR latch behind the outputs' inverters, DOUT from a second copy of q's gate (design notes L9, L13); DONE clears RUN; PHE falls at once, PHB D + dB later, PHS 2 D later, CLKC one gate after PHS |
 
 dB is two buf_1 on PHB's path only, which moves PHB's edges away from the slower PHE path. DONE is
 released only when the comparator is back in reset (CLKC low, OUTP = OUTN = VDD). In TEST, PHE is
@@ -25,14 +25,14 @@ second copy of the logic whose comparator never decides. PHE margin is PHE's ris
 CLK rise + 1.0 ns; the gaps are the four steps PHS to PHB, PHB to PHE (rise), PHE to PHB, PHB to
 PHS (fall) and PHS to the fall of CLKC. Lowest of the three cycles, in ns
 (`signoff sim signoff/lirmac.toml ctrl --corner C --at temp=T`, schematic logic, extracted
-comparator and trim):
+comparator and trim, the DOUT latch of design note L13):
 
 | corner | PHE margin | PHS-PHB | PHB-PHE | PHE-PHB | PHB-PHS | PHS-CLKC | decision | fallback |
 |---|---|---|---|---|---|---|---|---|
-| ff, 1.32 V, -40 C | 0.247 | 0.331 | 0.702 | 0.322 | 0.205 | 0.092 | 0.74 | 1.25 |
-| tt, 1.2 V, 27 C | 0.830 | 0.496 | 1.015 | 0.489 | 0.303 | 0.141 | 1.10 | 1.87 |
-| ss, 1.0 V, -40 C | 1.929 | 0.834 | 1.473 | 0.849 | 0.422 | 0.292 | 2.35 | 3.74 |
-| ss, 1.0 V, 125 C | 2.340 | 0.922 | 1.830 | 0.923 | 0.542 | 0.271 | 2.12 | 3.56 |
+| ff, 1.32 V, -40 C | 0.245 | 0.331 | 0.700 | 0.323 | 0.206 | 0.092 | 0.73 | 1.24 |
+| tt, 1.2 V, 27 C | 0.830 | 0.496 | 1.015 | 0.483 | 0.306 | 0.140 | 1.09 | 1.86 |
+| ss, 1.0 V, -40 C | 1.960 | 0.838 | 1.495 | 0.856 | 0.423 | 0.297 | 2.32 | 3.74 |
+| ss, 1.0 V, 125 C | 2.339 | 0.922 | 1.830 | 0.911 | 0.543 | 0.272 | 2.10 | 3.55 |
 
 Decision and fallback are counted from CLK fall; the decision is the logic's own detection
 (OUTP != OUTN), on inputs of a whole count or more. PHE rises at most 3.34 ns after CLK rise
@@ -83,5 +83,10 @@ input latches and their clocks are the largest part. Removing them is a change o
   of wire over the rows (10 fF estimated).
 - CLKC is a buf_2: the comparator's clocked gates (2.5 um) and about 30 um of wire, a 0.1 ns edge
   like the comparator's own bench.
+- The comparator's outputs drive only the inv_4 pair XOPB, XONB, whose input load does not depend
+  on the stored decision. The latch's set gate (XSRQB, on DOUT's rising path, three gates from
+  OUTN) is a nor2_2 and DOUT's gate a nor2_2; the reset gate stays a nor2_1. With inv_2 DOUT rose
+  0.02 ns later, with a nor2_1 set gate 0.03 ns later, at ss, 1.0 V, -40 C; the inv_2 pair took
+  0.69 uW less at tt (design note L13).
 - The write driver's inv_4 (2.96 um NMOS) pulls a bit line low well past a cell's pull-up at ss,
   1.0 V.
