@@ -501,7 +501,7 @@ def ctrl_deck():
               "  echo \"ctrl: DOUT missing in cycle %d\"" % k,
               "  let q_bad = 1",
               "end",
-              "let q_got = q_dv > q_h",
+              "let q_got = q_dv gt q_h",
               "let q_err = q_err + abs(q_got - %d)" % expected(s["N"], s["THR"]),
               "let q_d = (q_dec - q_clkf) * 1e9",
               "echo \"ctrl cycle %d decision after CLK fall $&q_d ns, DOUT $&q_dv V\"" % k]
