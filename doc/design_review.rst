@@ -106,15 +106,16 @@ each with the run and the view (schematic or extracted) that made it.
        is 36.3 uW against a 35 uW target.
      - medium
      - Logic target 40 uW, total about 80 uW.
-     - Power bench with inputs at CLK rise + 1.0 ns: 90.8 uW, the logic 45.4 uW, 5.4 uW over
-       its target (design note L12). The power row is met.
+     - Power bench with inputs at CLK rise + 1.0 ns: 90.32 uW in the CI run of d44854b, the logic
+       46.59 uW, 6.6 uW over its target (design notes L12, L13). The power row is met.
    * - P3
      - The CI budget was already exceeded, about 200 CPU-minutes before extraction.
      - high
      - Column deck made faster, offset searches shortened, faults aimed at one row, CPU time
        printed by CI.
-     - ``.ci/run`` prints wall and CPU totals: 26 min 58 s and 119.9 CPU-minutes on 8 cores in the
-       CI run of commit 677df4c (design note L11).
+     - ``.ci/run`` prints wall and CPU totals: 22 min 31 s and 142.4 CPU-minutes on 8 cores in the
+       CI run of commit d44854b, with the model, sequencer, flow and production trim (design notes
+       L11, L14).
    * - P4
      - The committed benches moved the plates during the decision once the input latches are
        removed.

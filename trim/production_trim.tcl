@@ -1,5 +1,11 @@
 package require Tcl 8.6
 
+# The comparator's decision and the trip-point bisection are the model
+# bench's own procedures.
+source [file join [file dirname [file dirname [file normalize [info script]]]] benches model_lib.tcl]
+interp alias {} ::trim::decision {} ::model::decision
+interp alias {} ::trim::bisect {} ::model::bisect
+
 namespace eval ::trim {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable ngspice [expr {[info exists ::env(NGSPICE)] ? $::env(NGSPICE) : "ngspice"}]
@@ -323,30 +329,6 @@ proc ::trim::level {results name} {
     error "$name at [format %.3f $v] V is no logic level"
 }
 
-# +1 when OUTN fell (DOUT = 1), -1 when OUTP fell, 0 for a latch still
-# balanced in mid-rail. Both high, both low or out of range raise.
-proc ::trim::decision {results} {
-    require $results vop von vdd
-    set vdd [dict get $results vdd]
-    set vop [dict get $results vop]
-    set von [dict get $results von]
-    foreach v [list $vop $von] {
-        if {!($vdd > 0 && $v > -0.2 * $vdd && $v < 1.2 * $vdd)} {
-            error "outputs out of range: OUTP $vop V, OUTN $von V at VDD $vdd V"
-        }
-    }
-    if {$vop < 0.2 * $vdd && $von < 0.2 * $vdd} {
-        error "both outputs low: OUTP $vop V, OUTN $von V"
-    }
-    if {$vop > 0.8 * $vdd && $von > 0.8 * $vdd} {
-        error "no decision: OUTP $vop V, OUTN $von V"
-    }
-    if {abs($vop - $von) < 0.1 * $vdd} {
-        return 0
-    }
-    return [expr {$von < $vop ? 1 : -1}]
-}
-
 # The code, saturated flag and strobe count that a search run ended with.
 # Done must be high, TEST low and TRIM equal to the code.
 proc ::trim::search_outcome {results} {
@@ -375,37 +357,6 @@ proc ::trim::search_outcome {results} {
 }
 
 # TRIP POINT
-
-# Trip point of a monotonic decision by bisection: lo and hi must bracket
-# it with clear decisions. A balanced latch (0) is accepted only when the
-# points tol either side decide -1 and +1.
-proc ::trim::bisect {decide lo hi tol {dlo {}} {dhi {}}} {
-    if {!($lo < $hi) || !($tol > 0)} {
-        error "bad bracket $lo..$hi or tolerance $tol"
-    }
-    if {$dlo eq ""} {set dlo [{*}$decide $lo]}
-    if {$dhi eq ""} {set dhi [{*}$decide $hi]}
-    if {$dlo != -1 || $dhi != 1} {
-        error "trip point not within $lo..$hi (decisions $dlo, $dhi)"
-    }
-    while {$hi - $lo > $tol} {
-        set mid [expr {0.5 * ($lo + $hi)}]
-        set d [{*}$decide $mid]
-        if {$d == 1} {
-            set hi $mid
-        } elseif {$d == -1} {
-            set lo $mid
-        } elseif {$d == 0} {
-            if {[{*}$decide [expr {$mid - $tol}]] == -1 && [{*}$decide [expr {$mid + $tol}]] == 1} {
-                return $mid
-            }
-            error "balanced decision at $mid with no clear decision $tol either side"
-        } else {
-            error "decision '$d' is not +1, -1 or 0"
-        }
-    }
-    return [expr {0.5 * ($lo + $hi)}]
-}
 
 # A comparator sample is a dict: header, netlist, workdir, vos. The latch
 # must have started in the state asked for.

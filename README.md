@@ -15,7 +15,7 @@ Di nodes. The trim is found once, in test mode at 1.2 V and 27 C, and must hold 
  IN[15:0] THR[3:0] TEST CLK WE WD                 WWL[15:0]          TRIM[4:0]
     |        |      |    |   |  |                     |                  |
  +--v--------v------v----v---v--v------------------+  |        +---------v--------+
- | lirmac_ctrl (kit standard cells): input latches, |  |        | lirmac_trim:     |
+ | lirmac_ctrl (kit standard cells): no input latch; |  |        | lirmac_trim:     |
  | phases PHS, PHB, PHE; RWL = IN & PHE; TE = THR & |  |        | 5-bit MOS-gate   |
  | PHE; write driver BL/BLB; strobe CLKC; decision  |  |        | units on DIP/DIN;|
  | or fallback; DOUT capture                        |  |        | TEST: INP = INN, |
@@ -32,38 +32,48 @@ Di nodes. The trim is found once, in test mode at 1.2 V and 27 C, and must hold 
 ```
 
 At threshold the injected charge is zero, so SUM sits at VCM whatever the total capacitance is;
-one count moves SUM by VDD Cu / Ctot, about 28.1 mV at 1.0 V (inl bench at ss in the CI run of 8cfc539;
+one count moves SUM by VDD Cu / Ctot, about 28.1 mV at 1.0 V (inl bench at ss in the CI run of d44854b;
 the comparator and trim extracted, the column schematic).
 
 ## Results
 
-Figures of `signoff run signoff/lirmac.toml` in the CI run of commit 8cfc539 on 2026-12-25
-(`.ci/run` on a clean clone, every corner of the locked limits). The comparator and trim are
-extracted from their layouts (Magic, capacitance only); everything else is schematic with
-estimated wire loads and junction areas on every MOS.
+Figures of `signoff run signoff/lirmac.toml` in the CI run of commit d44854b on 2026-12-26
+(`.ci/run` on a clean clone, every corner of the locked limits), except ctrl_function (see the
+datasheet). The comparator and trim are extracted from their layouts (Magic, capacitance only);
+everything else is schematic with estimated wire loads and junction areas on every MOS. The
+datasheet (`doc/datasheet.md`) gives every corner and the main curves.
 
 | row (the specification) | limit | figure | where | view | status |
 |---|---|---|---|---|---|
-| function_tt: 64 operations at 50 MS/s, tt | 0 errors | 0 errors of 87 decisions, no fallback, worst margin 16.66 mV | column bench, tt, 1.2 V, 27 C | comparator and trim extracted, the rest schematic | met |
-| function: the same at every corner | 0 errors | 0 errors at tt, ss, ff, sf, fs (margins 16.66, 13.95, 18.07, 13.86, 18.29 mV; 87 decisions each, no fallback) | column bench | comparator and trim extracted, the rest schematic | met |
-| offset_trimmed: after the 1.2 V, 27 C trim, 10 seeds | <= 5 mV | 1.570 mV worst of 120 (ss, 1.0 V, -40 C, sample 4) | offset bench, tt/ss/ff x 1.0/1.32 V x -40/125 C | extracted | met |
-| delay: 1 mV into 10 fF, ss, 1.0 V | <= 2 ns | 1.920 ns at -40 C, 1.675 ns at 125 C | delay bench, codes 0, 15, 31, both signs | extracted | met |
-| kickback: differential, on SUM - REF, ff | <= 1.5 mV | 1.557 mV at -40 C, 1.391 mV at 125 C | kickback bench | comparator and trim extracted, the rest schematic | not met (pending) |
-| inl: counts 0 to 16 | <= 0.15 LSB | 0.00093 LSB worst (sf); gain 27.9 (sf) to 36.8 mV (fs) a count | inl bench, every corner | comparator and trim extracted as the load, the rest schematic | met |
-| power: column, comparator, control, VCM, tt, 1.2 V, 50 MS/s | <= 100 uW | 108.76 uW: control logic 63.47, column, comparator and trim 45.29, VCM 0.004 | power bench, 64 decisions, all ones stored | comparator and trim extracted, the rest schematic | not met (pending) |
-| model_delay | within 20 % | no model yet | | | not built (pending) |
-| trim_residual: ten seeds at 1.2 V | <= 1 step | no sequencer yet | | | not built (pending) |
+| function_tt: 64 operations at 50 MS/s, tt | 0 errors | 0 errors of 88 decisions, no fallback, worst margin 16.67 mV | column bench, tt, 1.2 V, 27 C | comparator and trim extracted, the rest schematic | met |
+| function: the same at every corner | 0 errors | 0 errors at tt, ss, ff, sf, fs (margins 16.67, 13.92, 18.08, 13.87, 18.30 mV; no fallback) | column bench | comparator and trim extracted, the rest schematic | met |
+| offset_trimmed: after the 1.2 V, 27 C trim, 10 seeds | <= 5 mV | 1.969 mV worst of 120 (ss, 1.0 V, -40 C, sample 9) | offset bench, tt/ss/ff x 1.0/1.32 V x -40/125 C | extracted | met |
+| delay: 1 mV into 10 fF, ss, 1.0 V | <= 2 ns | 1.916 ns at -40 C, 1.673 ns at 125 C | delay bench, codes 0, 15, 31, both signs | extracted | met |
+| kickback: differential, on SUM - REF, ff | <= 1.5 mV | 1.204 mV at -40 C, 1.066 mV at 125 C | kickback bench | comparator and trim extracted, the rest schematic | met |
+| inl: counts 0 to 16 | <= 0.15 LSB | 0.00093 LSB worst (sf); gain 27.86 (sf) to 36.80 mV (fs) a count | inl bench, every corner | comparator and trim extracted as the load, the rest schematic | met |
+| power: column, comparator, control, VCM, tt, 1.2 V, 50 MS/s | <= 100 uW | 90.32 uW: control logic 46.59, column, comparator and trim 43.72, VCM 0.008 | power bench, 64 decisions, all ones stored | comparator and trim extracted, the rest schematic | met |
+| model_delay: model against transistors at 1 mV | within 20 % | 0.91 % worst (ss) | model bench, every corner | model on extracted parameters | met |
+| trim_residual: ten seeds at 1.2 V, 27 C | <= 1 step | 0.553 step worst (seed 4) | trim bench: sequencer RTL under d_cosim with the transistors | extracted | met |
 | noise (stretch): estimate from .noise | <= 1 mV rms | 0.204 mV rms worst (ff) | noise bench, every corner, input pair only | extracted | met |
-| offset_sigma (stretch): before trim, 30 seeds | < 6 mV | 2.715 mV | offset_raw bench, tt | extracted | met |
-| sequencer_bench, sequencer_reset, flow_* | 0 failures, 0 unknown, no violation, slack >= 0 | no sequencer yet | | | not built (pending) |
+| offset_sigma (stretch): before trim, 30 seeds | < 6 mV | 2.842 mV | offset_raw bench, tt | extracted | met |
+| sequencer_bench | 0 failures | 0 of 1000 dies | Icarus, on the model | RTL | met |
+| sequencer_reset | 0 unknown | 0 | Icarus | RTL | met |
+| flow_violations, flow_slack_slow, flow_slack_fast | 0, >= 0, >= 0 | 0 violations, 0.418 ns, 0.141 ns (5 % derate) | stock OpenROAD flow | routed sequencer | met |
 
-Rows that are not met, and every part not built yet, are listed in `signoff/pending`, which CI
-prints. The drawn cells are signed off on their own by `signoff run signoff/lirmac_core.toml`:
-DRC with the kit's KLayout deck, LVS, extraction, the comparator's delay row and a planted layout
-fault (one finger of the input pair wired to the other side), which LVS catches; SIGNOFF PASS in
-the same CI run. The own script for LU.b and the wide-metal spacing that the specification's
-Rules section asks for is not written, as signoff's DRC already runs those rules of the kit's
-deck (rules_script in `signoff/pending`).
+The project adds three rows of its own: pin_contract (PHE 0.247 ns after t_V at ff, 1.32 V,
+-40 C), ctrl_function (the control bench's three decisions) and model_function (the model's
+main function at every corner, with the trip point at +-5 mV). Four planted faults are caught:
+the THR bus reversed (ctrl_function), the threshold array's half unit drawn as a full unit
+(model_function, through the characterised column offset), a sequencer deciding each bit by
+one strobe (sequencer_bench), and one finger of the input pair wired to the other side (LVS,
+in `signoff/lirmac_core.toml`).
+
+Rows that are not met, and the project's own open items, are listed in `signoff/pending`, which
+CI prints. The drawn cells are signed off on their own by `signoff run signoff/lirmac_core.toml`:
+DRC with the kit's KLayout deck, LVS, extraction, the comparator's delay row and the layout
+fault; SIGNOFF PASS in the same CI run. The own script for LU.b and the wide-metal spacing that
+the specification's Rules section asks for is not written, as signoff's DRC already runs those
+rules of the kit's deck (rules_script in `signoff/pending`).
 
 | cell | size | DRC | LVS |
 |---|---|---|---|
@@ -79,8 +89,9 @@ outside CI (crossings, the trimmed column under mismatch, the trim walk) are in
 
 ## Set-up
 
-The project needs the tools of this machine kind (ngspice 45, xschem, Magic, netgen, KLayout, the
-IHP SG13G2 kit under `PDK_ROOT`, Python 3 with numpy and pytest) and **`signoff`**, the project's
+The project needs the tools of this machine kind (ngspice 45, xschem, Magic, netgen, KLayout,
+Icarus Verilog, Yosys and OpenROAD with its flow under `FLOW_HOME`, the IHP SG13G2 kit under
+`PDK_ROOT`, Tcl 8.6, Python 3 with numpy and pytest; matplotlib for `tools/plot_datasheet.py`) and **`signoff`**, the project's
 sign-off tool, which runs the benches at every corner of the locked limits and judges each
 figure. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 everything that failed is on the pending list.
@@ -88,10 +99,10 @@ everything that failed is on the pending list.
     make column     # the main job: the whole macro on transistors at the typical corner
     make test       # what CI runs: own tests, signoff run on each configuration, the pending list
 
-`make test` builds the netlists and layouts first. In the CI run of commit 8cfc539 (a clean clone, 8 cores) it took
-28 min 8 s of wall time and 119.8 CPU-minutes, against a budget of 30 minutes and 180
-CPU-minutes; `.ci/run` prints both at its end. `make check` runs the project's own
-tests alone (seconds). Other targets:
+`make test` builds the netlists and layouts first. In the CI run of commit d44854b (a clean
+clone, 8 cores) it took 22 min 31 s of wall time and 142.4 CPU-minutes, against a budget of 30
+minutes and 180 CPU-minutes; `.ci/run` prints both at its end. `make check` runs the project's own
+tests alone (under a minute). Other targets:
 
 | target | what |
 |---|---|
@@ -100,6 +111,9 @@ tests alone (seconds). Other targets:
 | `make plots` | the layout pictures in `doc/` from the built GDS |
 | `make review` | the design-review decks |
 | `make crossings`, `make mismatch-column`, `make walk` | the records run outside CI (configurations in `records/`) |
+| `make model-records` | the model's long runs (every N against every T, a random sequence) on parameters characterised at tt and ss |
+| `make trim-transfer` | the trip point at every trim code, tt |
+| `make ctrl` | the control logic's bench at the corners of `doc/notes/ctrl.md` |
 
 ## Layout of the repository
 
@@ -108,8 +122,14 @@ tests alone (seconds). Other targets:
 | `xschem/` | the five leaf cells. `lirmac_bitcell`, `lirmac_comp` and `lirmac_trim` are drawn by hand with each size's reason beside its device; the arrays `lirmac_prech` and `lirmac_thresh` are generated by `tools/gen_prech.py` and `tools/gen_thresh.py` |
 | `spice/` | hand-written levels above: `lirmac_column.spice`, `lirmac_ctrl.spice`, `lirmac.spice` (the macro) |
 | `layout/` | one Magic Tcl script for each drawn cell, and `plot.py` (KLayout) for its picture |
-| `benches/` | ngspice decks and command benches; `column.sp`, `column_trimmed.sp`, `power.sp` and `kickback.sp` are written by `benches/column_check.py`, which also judges the column runs |
+| `benches/` | ngspice decks and command benches; `column.sp`, `column_trimmed.sp`, `power.sp`, `kickback.sp` and `ctrl.sp` are written by `benches/column_check.py`, which also judges the column runs; `model.tcl` characterises the blocks and runs the model |
+| `model/` | the real-number SystemVerilog model of the column and comparator, its bench and its records |
+| `rtl/` | the trim sequencer, `lirmac_trimseq.sv` |
+| `tb/` | the sequencer's self-checking bench on the model and its reset test, with their Tcl drivers |
+| `flow/` | the sequencer through the kit's stock OpenROAD flow (`flow.tcl`), its constraints and timing script |
+| `trim/` | the production trim (`production_trim.tcl`) and its bench |
+| `tools/` | generators of the two array schematics, and `plot_datasheet.py`, which draws the datasheet's curves from a signoff run |
 | `signoff/` | `lirmac.toml` (kind models), `lirmac_core.toml` (kind analog, the drawn cells), `lirmac.limits.toml` (the locked copy), `pending` |
 | `records/` | configurations of the records run outside CI |
-| `tests/` | the project's own tests of its measurement code, inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | review table, design notes, block notes, records, layout pictures |
+| `tests/` | the project's own tests of its measurement code (pytest and tcltest), inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `doc/` | datasheet, review table, design notes, block notes, records, curves and layout pictures |

@@ -315,6 +315,20 @@ and the larger gates on its outputs take 1.05 uW more. An inv_2 pair took 0.69 u
 91.23, power_ctrl_uw 46.18) for DOUT 0.018 ns later at ss; the inv_4 pair was kept for the
 margin.
 
+**L14. CI with the model, the sequencer, the flow and the production trim.** The first full run
+on a clean clone took 33.6 minutes of wall time and 151.3 CPU-minutes (against 30 and 180), with
+two other jobs on the machine: the rows 25.5 minutes, then the faults 7.6 minutes, of which the
+THR-bus fault's tt column took nearly all. Fix: the control bench also reads DOUT after each of
+its three decisions (row ctrl_function, 1 minute at ff, 1.32 V, -40 C), and the THR-bus fault is
+aimed at it, as T = 7 reads as 14 with the bus reversed. The next run (commit d44854b, the machine
+otherwise idle): 22.5 minutes and 142.4 CPU-minutes, the rows 18.5 minutes and the three faults
+3.6 minutes. In that run ctrl_function read 0.64 errors: in the deck's `let q_got = q_dv > q_h`,
+ngspice took `>` for an output redirection, so q_got was DOUT's voltage. signoff's fault check
+stopped it, as the row then failed without the fault too. Fix: `gt` in place of `>` (the deck's
+`if` lines are not affected). The control bench then gave 0 errors and 1 with the THR-bus fault
+(`signoff sim signoff/lirmac.toml ctrl --corner ff --at temp=-40`, on the clean tree and on a
+patched copy).
+
 ## Layout (lirmac_comp, lirmac_trim)
 
 **Y1. The first clean comparator layout was 0.4 ns slow: 2.20 ns at ss, 1.0 V, -40 C.** Cause:

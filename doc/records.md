@@ -112,7 +112,8 @@ error as `delay_error_100mv_pct`, which no row reads.
 ## The trim transfer (`make trim-transfer`)
 
 The trip point with TEST off at each of the 32 codes, tt, 1.2 V, 27 C, nominal devices, extracted
-comparator and trim (`offset.py codes`, bisection to 10 uV; run on commit 690bedd). It runs from
--6.314 mV at code 0 to +5.704 mV at code 31, monotonic, 0.388 mV a code on average. Every step
-lies between 0.372 and 0.427 mV except the MSB's, 0.598 mV from code 15 to 16: a DNL of 0.55
-step there, against the plan's half step. The curve is `doc/plot_trim.png`.
+comparator and trim (`offset.py codes`, bisection to 10 uV; run on commit a8617c4, with the
+fast kickback MIMs on CLKC). It runs from -6.326 mV at code 0 to +5.710 mV at code 31, monotonic,
+0.388 mV a code on average. Every step lies between 0.372 and 0.427 mV except the MSB's,
+0.604 mV from code 15 to 16: a DNL of 0.56 step there, against the plan's half step. The curve is
+`doc/plot_trim.png`.

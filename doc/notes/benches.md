@@ -165,8 +165,10 @@ One module holds the sequence, so the decks that drive it and the check that
 judges it cannot drift apart:
 
   python3 benches/column_check.py decks     writes benches/column.sp,
-                                            benches/power.sp and
-                                            benches/kickback.sp
+                                            benches/column_trimmed.sp,
+                                            benches/power.sp,
+                                            benches/kickback.sp and
+                                            benches/ctrl.sp
   python3 benches/column_check.py [LOG]     the column bench's post script:
                                             reads run.log (default
                                             $SIGNOFF_DIR/run.log) and prints
@@ -180,9 +182,13 @@ The sequence (the plan, section 4; 20 ns slots, CLK 50 % duty):
   written (eight rows a write slot); then 64 decisions back to back at 50 MS/s: every N in 0..16
   against T = N and T = N - 1 (0 <= T <= 15), each one preceded by the
   full-scale excursion of the other sign (N = 16, T = 0 before an expected
-  0; N = 0, T = 15 before an expected 1). Writes take their own slots with
-  CLK held low, so no decision is pending. IN and THR change at CLK fall +
-  0.1 ns for the next cycle: the input latches must hold them (R1).
+  0; N = 0, T = 15 before an expected 1). With W = 0x00FF, IN 0xFF00 at
+  T = 15 is followed by IN 0xFFFF at T = 8 (review P1). Writes take their
+  own slots with CLK held low, so no decision is pending. IN and THR reach
+  their new levels 1.0 ns after CLK rise (t_V), the latest the pin contract
+  allows (review P4). CLK's PWL carries flat points every 0.2 ns for 3 ns
+  after each fall, breakpoints that keep the solver's step short through
+  the decision (design note L12).
 
 The deck echoes, for each judged cycle, one line
   cyc K N T VREF VSUM DOUT_EARLY DOUT_LATE FB_MAX VDD
@@ -278,4 +284,37 @@ LSB of the fitted step. Printed, as `name = value`:
 
 Usage: python3 benches/inl_fit.py [FILE]   (default $SIGNOFF_DIR/inl_data.txt)
 Exits non-zero on a missing, short, duplicated or garbled file.
+```
+
+## ctrl.sp
+
+lirmac ctrl: phase gaps, PHE against t_V and the fallback time
+
+```
+Written by benches/column_check.py. The macro runs a warm-up cycle, a write
+of all ones and three decisions (N = 16, T = 15; N = 0, T = 0; N = 8,
+T = 7), with IN and THR at their new levels at t_V. A second lirmac_ctrl,
+its OUTP and OUTN held at VDD, never sees a decision and ends each cycle by
+its fallback. Figures (lowest of the three cycles, ns): phe_margin_ns (PHE's
+rise less CLK rise + 1.0 ns; row pin_contract), phs_phb_ns, phb_phe_ns,
+phe_phb_ns, phb_phs_ns, phs_clkc_ns, fallback_ns (the copy's fallback after
+CLK fall), and errors: DOUT read at CLK fall + 2.5 ns against N >= T + 1
+(row ctrl_function).
+```
+
+## model.tcl
+
+```
+Characterises the blocks at the run's corner through $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST (Tcl procedures in model_lib.tcl), then runs the
+real-number model (model/lirmac_model.sv) in Icarus:
+  trip point at codes 16 and 0 (step), and in TEST at 16 (pedestal);
+  delay at 3 and 10 mV beyond the trip, both signs: t0 and tau of
+    t0 + tau ln(1 V / |v|) (fitted); at 1 and 100 mV (predicted);
+  .noise at the integration point (an estimate, as noise.sp);
+  a short column deck, N = T and T + 1 at T = 0, 8, 15: gain and offset.
+Figures: delay_error_pct (the model's delay at 1 mV against the
+transistors', worst sign; row model_delay), errors (the model's decisions,
+every N against T = N and N - 1, trip point at +5 and -5 mV, with noise;
+row model_function), and every parameter above.
 ```
