@@ -106,7 +106,7 @@ each with the run and the view (schematic or extracted) that made it.
        is 36.3 uW against a 35 uW target.
      - medium
      - Logic target 40 uW, total about 80 uW.
-     - Power bench with inputs at CLK rise + 1.0 ns: 90.32 uW in the CI run of d44854b, the logic
+     - Power bench with inputs at CLK rise + 1.0 ns: 90.32 uW in the CI run of 56ee1a8, the logic
        46.59 uW, 6.6 uW over its target (design notes L12, L13). The power row is met.
    * - P3
      - The CI budget was already exceeded, about 200 CPU-minutes before extraction.

@@ -32,14 +32,13 @@ Di nodes. The trim is found once, in test mode at 1.2 V and 27 C, and must hold 
 ```
 
 At threshold the injected charge is zero, so SUM sits at VCM whatever the total capacitance is;
-one count moves SUM by VDD Cu / Ctot, about 28.1 mV at 1.0 V (inl bench at ss in the CI run of d44854b;
+one count moves SUM by VDD Cu / Ctot, about 28.1 mV at 1.0 V (inl bench at ss in the CI run of 56ee1a8;
 the comparator and trim extracted, the column schematic).
 
 ## Results
 
-Figures of `signoff run signoff/lirmac.toml` in the CI run of commit d44854b on 2026-12-26
-(`.ci/run` on a clean clone, every corner of the locked limits), except ctrl_function (see the
-datasheet). The comparator and trim are extracted from their layouts (Magic, capacitance only);
+Figures of `signoff run signoff/lirmac.toml` in the CI run of commit 56ee1a8 on 2026-12-26
+(`.ci/run` on a clean clone, every corner of the locked limits; verdict SIGNOFF PASS). The comparator and trim are extracted from their layouts (Magic, capacitance only);
 everything else is schematic with estimated wire loads and junction areas on every MOS. The
 datasheet (`doc/datasheet.md`) gives every corner and the main curves.
 

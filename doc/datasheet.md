@@ -81,8 +81,8 @@ transistors and measures the residual offset with TEST off.
 
 ## Characteristics
 
-Figures of `signoff run signoff/lirmac.toml` in the CI run of commit d44854b (`.ci/run` on a
-clean clone), except ctrl_function (below). The comparator and trim are extracted from their
+Figures of `signoff run signoff/lirmac.toml` in the CI run of commit 56ee1a8 (`.ci/run` on a
+clean clone, verdict SIGNOFF PASS). The comparator and trim are extracted from their
 layouts (Magic, capacitance only); the column and the control logic are schematic with estimated
 wire loads and junction areas on every MOS. The corners are tt (1.2 V, 27 C), ss (1.0 V, -40 C),
 ff (1.32 V, 125 C), sf (1.0 V, -40 C) and fs (1.32 V, 125 C).
@@ -109,9 +109,7 @@ ff (1.32 V, 125 C), sf (1.0 V, -40 C) and fs (1.32 V, 125 C).
 | model_function (own row): the model, every N against T = N and N - 1, trip point at +-5 mV | 0 errors | 0 (11.73 mV) | 0 (9.01 mV) | 0 (13.21 mV) | 0 (8.93 mV) | 0 (13.40 mV) | model |
 
 The power splits into 43.72 uW for the column, comparator and trim, 46.59 uW for the control
-logic and 0.008 uW from VCM. The ctrl_function figure is that of `signoff sim
-signoff/lirmac.toml ctrl --corner ff --at temp=-40` on commit 56ee1a8, as the CI run of d44854b
-misread its decisions (design note L14). The drawn cells pass DRC with the kit's KLayout deck and
+logic and 0.008 uW from VCM. The drawn cells pass DRC with the kit's KLayout deck and
 LVS (`signoff run signoff/lirmac_core.toml`, SIGNOFF PASS in the same CI run).
 
 The offset row lists the worst of each process's forty runs. The trim residual is the worst of
@@ -120,7 +118,7 @@ is the smallest noiseless distance of its comparator's input from the trip point
 
 ## Curves
 
-Column transfer at T = 8 and its INL at each corner (inl bench, CI run of d44854b):
+Column transfer at T = 8 and its INL at each corner (inl bench, CI run of 56ee1a8):
 
 ![column transfer](plot_transfer.png)
 

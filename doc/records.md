@@ -10,28 +10,34 @@ below are from the runs of 2026-12-25 on the netlist of design note L9 (the NAND
 
 Each block's shortest bench where the specification's ranges cross: process against supply and
 temperature, and the MIM and resistor corners against the transistors' (`res`, `cap`; hbt is the
-kit's bipolar corner). Nominal devices. Run on commit 690bedd, with the pin contract without
-input latches: the inputs reach their levels at t_V and the column sequence holds P1's case
-(W = 0x00FF, IN 0xFF00 then 0xFFFF, THR 15 then 8). Verdict SIGNOFF FAIL: the kickback misses
-1.5 mV at ss_mim_bcs by 0.02 mV. The specification bounds kickback at the fast corner, where it
-is also missed (1.53 mV, listed in `signoff/pending`); this crossing is listed with it.
+kit's bipolar corner). Nominal devices. Run on commit 1d6bcfe: the pin contract without input
+latches (inputs at their levels at t_V, P1's case of W = 0x00FF, IN 0xFF00 then 0xFFFF, THR 15
+then 8, in the column sequence), the comparator's fast MIMs on CLKC (design note C9) and the DOUT
+latch behind the output inverters (L13). Verdict SIGNOFF FAIL: the kickback misses 1.5 mV at
+ss_mim_bcs. The specification bounds kickback at the fast corner, where it is met (1.20 mV); this
+crossing is listed in `signoff/pending` (kickback_slow).
 
 | crossing | process, V, C, passives | column errors / margin | inl (LSB) | delay (ns) | kickback (mV) | offset after trim (mV) |
 |---|---|---|---|---|---|---|
-| ss_cold | ss, 1.0, -40, wcs | 0 / 13.92 mV | 0.0008 | 1.920 | 1.401 | 0.082 |
-| ss_hot | ss, 1.0, 125, wcs | 0 / 13.97 mV | 0.0011 | 1.675 | 1.117 | 0.082 |
-| ff_hot_low | ff, 1.0, 125, bcs | 0 / 13.67 mV | 0.0073 | 0.921 | 1.294 | 0.012 |
-| sf_high | sf, 1.32, -40, typical | 0 / 18.34 mV | 0.0009 | 0.789 | 1.423 | 0.035 |
-| fs_low | fs, 1.0, 125, typical | 0 / 13.79 mV | 0.0013 | 1.159 | 1.360 | 0.012 |
-| ss_mim_bcs | ss, 1.0, -40, MIM and resistors bcs | 0 / 13.75 mV | 0.0010 | 1.921 | **1.520** | 0.082 |
-| ff_mim_wcs | ff, 1.32, 125, MIM and resistors wcs | 0 / 18.42 mV | 0.0005 | 0.634 | 1.458 | 0.059 |
+| ss_cold | ss, 1.0, -40, wcs | 0 / 13.92 mV | 0.0008 | 1.916 | 1.474 | 0.094 |
+| ss_hot | ss, 1.0, 125, wcs | 0 / 13.97 mV | 0.0011 | 1.673 | 1.124 | 0.082 |
+| ff_hot_low | ff, 1.0, 125, bcs | 0 / 13.67 mV | 0.0073 | 0.920 | 1.324 | 0.012 |
+| sf_high | sf, 1.32, -40, typical | 0 / 18.34 mV | 0.0009 | 0.786 | 1.053 | 0.035 |
+| fs_low | fs, 1.0, 125, typical | 0 / 13.79 mV | 0.0013 | 1.158 | 1.373 | 0.012 |
+| ss_mim_bcs | ss, 1.0, -40, MIM and resistors bcs | 0 / 13.75 mV | 0.0010 | 1.917 | **1.575** | 0.094 |
+| ff_mim_wcs | ff, 1.32, 125, MIM and resistors wcs | 0 / 18.42 mV | 0.0005 | 0.632 | 0.998 | 0.059 |
 
 Limits: 0 errors, 0.15 LSB, 2 ns, 1.5 mV, 5 mV. The column's margin is the smallest |SUM - REF|
 at a strobe over its 88 decisions; no decision needed the fallback. P1's case gave no error at
 ss_hot (ss, 1.0 V, 125 C), the crossing that the review names. The offset here is on nominal
 devices (trim code 16 at every crossing), so it shows the trim's walk alone; mismatch is in the
-offset row of CI and in the two records below. With the input latches (the run before this one)
-the kickback was 1.108 to 1.463 mV at the same crossings.
+offset row of CI and in the two records below.
+
+The fast MIMs on CLKC cut the kickback at the fast crossings (ff_mim_wcs 1.458 to 0.998 mV,
+sf_high 1.423 to 1.053 mV) and raised it at the slow ones (ss_cold 1.401 to 1.474 mV,
+ss_mim_bcs 1.520 to 1.575 mV), against the run on commit 690bedd, which had the pin contract and
+the earlier comparator. C9's probe, which timed the CLKC kick against the tail's fall, was run at
+ff alone; at ss it has not been run.
 
 ## The trimmed column under mismatch (`make mismatch-column`)
 
