@@ -98,9 +98,10 @@ everything that failed is on the pending list.
     make column     # the main job: the whole macro on transistors at the typical corner
     make test       # what CI runs: own tests, signoff run on each configuration, the pending list
 
-`make test` builds the netlists and layouts first. In the CI run of commit d44854b (a clean
-clone, 8 cores) it took 22 min 31 s of wall time and 142.4 CPU-minutes, against a budget of 30
-minutes and 180 CPU-minutes; `.ci/run` prints both at its end. `make check` runs the project's own
+`make test` builds the netlists and layouts first. In the CI run of commit d27e0a7 (a clean
+clone, 8 cores, the machine otherwise idle) it took 21 min 59 s of wall time and 138.2
+CPU-minutes, against a budget of 30 minutes and 180 CPU-minutes; `.ci/run` prints both at its
+end. `make check` runs the project's own
 tests alone (under a minute). Other targets:
 
 | target | what |

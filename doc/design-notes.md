@@ -329,6 +329,31 @@ stopped it, as the row then failed without the fault too. Fix: `gt` in place of 
 (`signoff sim signoff/lirmac.toml ctrl --corner ff --at temp=-40`, on the clean tree and on a
 patched copy).
 
+## Model and trim sequencer (model/, rtl/, trim/)
+
+**M1. The model's delay at 1 mV missed the model row at ss when fitted at 10 and 100 mV** (20.16 %
+against 20 %; 15.3 % at tt). Cause: a scratch sweep of the extracted comparator (not committed) from 0.1 to 100 mV
+beyond its trip point (tt 0.908 to 0.653 ns, ss 2.105 to 1.321 ns) follows t0 + tau ln(Vref / |v|) below
+about 10 mV, and falls much faster than the law from 30 mV up, so a fit through 100 mV made tau
+about four times too large. Fix: t0 and tau are fitted at 3 and 10 mV, both signs; the 1 mV
+delay stays a prediction (0.08 % at tt, 0.91 % at ss in the CI run of 56ee1a8), and the bench
+prints the law's error at 100 mV (20 to 28 %), which no row reads.
+
+**M2. The sequencer as first written left 3 of 1000 dies over one step.** With each boundary check
+a majority of 31 strobes and one correction, the sequencer bench gave failures = 3 (one die at 1
+step of noise, two at 1.5), each ending 1.04 to 1.14 steps from zero. Cause: a die whose ideal
+code lies on a code boundary is checked with half a step of margin, which 31 noisy strobes do
+not settle. Fix: each check takes a majority of 93 strobes (stopping at 47 alike) and is repeated
+after a correction, up to three times: failures = 0, at most 418 clocks a search. The bench also
+reads the vote length from TRIM, because with the stronger checks the planted single-strobe
+sequencer could end within one step: each of the first four trial codes must stand for 16 to 32
+strobes.
+
+**M3. Under d_cosim the sequencer's outputs never moved.** Cause: the RTL has no timescale, and
+Icarus then counts in seconds. Fix: the production trim compiles it with +timescale+1ns/1ps.
+XSPICE also drops the time-step tolerance to 1 in any deck with digital devices; `set xtrtol=7`
+restores it and made the search about a third faster on a scratch run.
+
 ## Layout (lirmac_comp, lirmac_trim)
 
 **Y1. The first clean comparator layout was 0.4 ns slow: 2.20 ns at ss, 1.0 V, -40 C.** Cause:
