@@ -1,10 +1,11 @@
 package require Tcl 8.6
 
-# The comparator's decision and the trip-point bisection are the model
-# bench's own procedures.
+# The comparator's decision, the trip-point bisection and the reading of a
+# run's results are the model bench's own procedures.
 source [file join [file dirname [file dirname [file normalize [info script]]]] benches model_lib.tcl]
 interp alias {} ::trim::decision {} ::model::decision
 interp alias {} ::trim::bisect {} ::model::bisect
+interp alias {} ::trim::parse_results {} ::model::parse_results
 
 namespace eval ::trim {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -279,31 +280,7 @@ proc ::trim::read_results {log} {
     # last message of the time-step control whatever it was, so the line right
     # after the stop is not read.
     regsub -all -line {^\d+: condition met: stop\s+when v\(donelate\).*\n\s*doAnalyses: .*$} $text {} checked
-    foreach bad {Error: error: {Timestep too small} {simulation(s) aborted} doAnalyses} {
-        if {[string first $bad $checked] >= 0} {
-            error "ngspice reported '$bad' in $log"
-        }
-    }
-    set results [parse_results $text]
-    if {[dict size $results] == 0} {
-        error "no results in $log"
-    }
-    return $results
-}
-
-proc ::trim::parse_results {text} {
-    set results [dict create]
-    foreach line [split $text \n] {
-        if {![regexp {^RESULT (\w+) = (.*)$} [string trim $line] -> name value]} {
-            continue
-        }
-        set value [string trim $value]
-        if {![string is double -strict $value] || ![regexp {^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$} $value]} {
-            error "garbled value for $name: '$value'"
-        }
-        dict set results $name [expr {double($value)}]
-    }
-    return $results
+    ::model::check_log $checked $log
 }
 
 proc ::trim::require {results args} {

@@ -90,7 +90,11 @@ charge with the input's sign), which cut the settled odd part to 0.3 mV but not 
 late, and doubled the common kick (1.86 mV); CKF's inverters skewed to fire earlier (1.41 to 1.52
 mV); the fast MIM split between CLKC and CKF (1.40 to 1.49 mV); the MIMs on CLKC with CKS as it was
 (1.31 mV). What is left is the odd peak of about 1.0 mV. A device that returns it must be on in
-reset, and that load on the inputs costs column gain.
+reset, and that load on the inputs costs column gain. The crossings record afterwards (`make crossings` on
+commit 1d6bcfe, doc/records.md) found the change cut the kickback at the fast crossings and raised
+it at the slow ones: 1.575 mV at ss, 1.0 V, -40 C with the MIM corner bcs (1.520 mV before) and
+1.474 mV at ss_cold. The row, set at the fast corner, is met; the slow crossings are listed in
+signoff/pending (kickback_slow), with no fix yet, as the kick's timing has been probed at ff alone.
 
 ## Column (lirmac_bitcell, lirmac_prech, lirmac_thresh, lirmac_column)
 

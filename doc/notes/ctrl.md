@@ -25,7 +25,9 @@ second copy of the logic whose comparator never decides. PHE margin is PHE's ris
 CLK rise + 1.0 ns; the gaps are the four steps PHS to PHB, PHB to PHE (rise), PHE to PHB, PHB to
 PHS (fall) and PHS to the fall of CLKC. Lowest of the three cycles, in ns
 (`signoff sim signoff/lirmac.toml ctrl --corner C --at temp=T`, schematic logic, extracted
-comparator and trim, the DOUT latch of design note L13):
+comparator and trim, the DOUT latch of design note L13, run on commit 8557c1d with that change
+alone, before the comparator's C9 change; the CI run of 56ee1a8 gives the same 0.247 ns PHE
+margin at ff, -40 C to within 2 ps):
 
 | corner | PHE margin | PHS-PHB | PHB-PHE | PHE-PHB | PHB-PHS | PHS-CLKC | decision | fallback |
 |---|---|---|---|---|---|---|---|---|
