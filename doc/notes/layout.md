@@ -47,3 +47,21 @@ capacitance only), unless it says otherwise.
   and DIN only by XP risers.
 - A full-width ptap strip under VSS keeps every N+ area within about 7 um of a tie.
 - Extracted wiring: DIP 4.87 fF and DIN 4.90 fF.
+
+## Distance to substrate ties (LU.b)
+
+The kit's deck checks LU.b only by asking that each N+ area in the p-well touch the zone within
+20 um of a tie, so a long N+ area tied at one end passes it. We measure the rule as written with
+`layout/lub.py`, which derives the N+ areas outside an n-well and the substrate ties as the kit's
+KLayout deck does and finds the largest distance from any point of N+, inside points included, to
+the nearest tie. Each printed figure bounds the exact Euclidean distance from above, by at most
+0.01 um. The bench `lub` in `signoff/lirmac_core.toml` runs it on both drawn cells and the row lub
+holds them to 20 um. `tests/test_lub.py` checks the script on small layouts that it writes itself.
+
+| cell | largest distance | worst point |
+|---|---|---|
+| lirmac_comp | 14.392 um | near (-5.80, 26.74) um, midway between the tie row at y = 12.05 um and the top one |
+| lirmac_trim | 6.433 um | near (2.59, 6.83) um |
+
+Both figures are measured on the drawn GDS, in `signoff run signoff/lirmac_core.toml` of commit
+e5d6450.
