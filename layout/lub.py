@@ -54,7 +54,7 @@ def derive(layout, top):
 
     chip = db.Region(top.bbox())
     digisub = get(DIGISUB)
-    digisub_gap = digisub - digisub.sized(-1)
+    digisub_gap = digisub - digisub.sized(-max(1, round(0.001 / layout.dbu)))
     pwell = chip - get(PWELL_BLOCK) - get(NWELL) - digisub_gap
 
     activ = get(ACTIV)
@@ -67,11 +67,6 @@ def edges(area, dbu):
     """Every edge of the merged polygons, holes included, as rows x1 y1 x2 y2 in um."""
     rows = [(edge.x1, edge.y1, edge.x2, edge.y2) for edge in area.edges()]
     return np.array(rows, dtype=float).reshape(-1, 4) * dbu
-
-
-def vertices(area, dbu):
-    points = [(point.x, point.y) for polygon in area.each() for point in polygon.each_point_hull()]
-    return np.array(points, dtype=float).reshape(-1, 2) * dbu
 
 
 # DISTANCE
