@@ -2,7 +2,8 @@ SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
 XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-PYTHON     ?= python3
+VENV       := $(CURDIR)/build/venv
+PYTHON     := python3
 CELLS      := lirmac_bitcell lirmac_prech lirmac_thresh lirmac_comp lirmac_trim
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 DRAWN      := lirmac_comp lirmac_trim
@@ -10,13 +11,33 @@ LAYOUTS    := $(DRAWN:%=build/layout/%.gds)
 CONFIGS    := $(wildcard signoff/*.toml)
 CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all schematics netlist layout plots column check test signoff pending review crossings mismatch-column walk model-records trim-transfer ctrl clean
+.PHONY: all venv schematics netlist layout plots column check test signoff pending review crossings mismatch-column walk model-records trim-transfer ctrl sigma datasheet-plots clean
 all: netlist
+
+# PYTHON PACKAGES
+# Debian's Python refuses pip, so the packages go into a virtual environment
+# made once under build/. Its bin is first on PATH for every recipe, so the
+# benches that signoff starts as `python3 benches/...` find it too.
+export PATH := $(VENV)/bin:$(PATH)
+PACKAGES   := 'numpy==2.*' 'pytest==9.*' 'klayout==0.30.*'
+PLOT_PACKAGES := 'matplotlib==3.*'
+
+venv: build/venv/.made
+
+build/venv/.made:
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python3 -m pip install -q --disable-pip-version-check $(PACKAGES)
+	touch $@
+
+build/venv/.plots: build/venv/.made
+	$(VENV)/bin/python3 -m pip install -q --disable-pip-version-check $(PLOT_PACKAGES)
+	touch $@
 
 netlist: $(NETLISTS)
 
 # The two array schematics are generated; the other three are drawn by hand.
-schematics:
+schematics: | venv
 	for g in prech thresh; do $(PYTHON) tools/gen_$$g.py; done
 
 # xschem writes the top cell with its .subckt line commented out; the levels
@@ -47,22 +68,22 @@ build/layout/%.gds: layout/%.tcl
 plots: layout
 	for c in $(DRAWN); do klayout -zz -r layout/plot.py -rd gds=build/layout/$$c.gds -rd png=doc/$${c}_layout.png; done
 
-column: netlist layout
+column: netlist layout | venv
 	signoff sim signoff/lirmac.toml column --corner tt
 
 # Own tests: pytest for the Python measurement code, tcltest for the Tcl.
 TCLTESTS := $(wildcard tests/*.test)
 
-check: netlist
+check: netlist | venv
 	@st=0; $(PYTHON) -m pytest -q tests || st=1; \
 	for t in $(TCLTESTS); do tclsh $$t || st=1; done; exit $$st
 
-signoff: netlist layout
+signoff: netlist layout | venv
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 # The design-review decks (doc/notes/column.md records what they printed). R7's
 # cap-mismatch run is 30 fixed-seed samples at ss.
-review: netlist
+review: netlist | venv
 	signoff sim signoff/lirmac.toml review_r2k --corner sf
 	signoff sim signoff/lirmac.toml review_r2 --corner ff
 	signoff sim signoff/lirmac.toml review_r2 --corner fs
@@ -72,7 +93,7 @@ review: netlist
 	signoff sim signoff/lirmac.toml review_kickw0 --corner ff
 
 # The control logic's bench at the corners of its table in doc/notes/ctrl.md.
-ctrl: netlist layout
+ctrl: netlist layout | venv
 	signoff sim signoff/lirmac.toml ctrl --corner ff --at temp=-40 --out build/signoff/ctrl_ff
 	signoff sim signoff/lirmac.toml ctrl --corner tt --out build/signoff/ctrl_tt
 	signoff sim signoff/lirmac.toml ctrl --corner ss --at temp=-40 --out build/signoff/ctrl_ss_cold
@@ -80,40 +101,64 @@ ctrl: netlist layout
 
 # Records run once outside CI; doc/records.md keeps what they printed, misses
 # included. Each ends in a signoff verdict, and a FAIL there is a recorded miss.
-crossings: netlist layout
+crossings: netlist layout | venv
 	-signoff run records/crossings.toml
 
-mismatch-column: netlist layout
+mismatch-column: netlist layout | venv
 	-signoff run records/mismatch.toml
 
-walk: netlist layout
+walk: netlist layout | venv
 	-signoff run records/walk.toml
 
+# The raw offset's spread at tt and ss, 200 fixed seeds, and each corner's
+# sigma with its 95 % upper bound. SIGMA_TRIAL="--samples 4 --corner tt" with
+# SIGMA_CORNERS=tt makes a short trial of the same target.
+SIGMA_TRIAL   ?=
+SIGMA_CORNERS ?= tt ss
+
+sigma: netlist layout | venv
+	-signoff sim records/sigma.toml offset_raw $(SIGMA_TRIAL) --out build/signoff/sigma
+	tclsh records/sigma.tcl build/signoff/sigma/spec/offset_raw $(SIGMA_CORNERS)
+
 # The trim transfer at tt, nominal devices: the trip point at each of the 32 codes.
-trim-transfer: netlist layout
+trim-transfer: netlist layout | venv
 	signoff sim signoff/lirmac.toml offset_codes --corner tt --out build/signoff/trim_transfer
 
 # The model's long runs, on the parameters that the model bench characterises
 # at tt and ss. A failed bench leaves no parameter file, so the script fails.
-model-records: netlist layout
+model-records: netlist layout | venv
 	-signoff sim signoff/lirmac.toml model --corner tt --out build/signoff/model_tt
 	-signoff sim signoff/lirmac.toml model --corner ss --out build/signoff/model_ss
 	tclsh records/model_records.tcl build/signoff/model_tt/spec/model/tt/model/model.params
 	tclsh records/model_records.tcl build/signoff/model_ss/spec/model/ss/model/model.params
 
+# DATASHEET CURVES
+# Drawn from the last `signoff run signoff/lirmac.toml` and `make trim-transfer`.
+# make test writes them into build/plots, so CI leaves the committed ones alone.
+PLOTS_DIR ?= doc
+
+datasheet-plots: | build/venv/.plots
+	@mkdir -p $(PLOTS_DIR)
+	$(PYTHON) tools/plot_datasheet.py build/signoff/lirmac build/signoff/trim_transfer $(PLOTS_DIR)
+
 pending:
 	@echo "== signoff/pending: what is not met or not built yet"; cat signoff/pending
 
-# The configurations run side by side, so the small one does not wait for the
-# large one's fault run; each log is printed when all are done. The pending
-# list is printed whatever the verdicts were; the status is kept.
-test: netlist layout
+# The configurations and the trim transfer run side by side, so the small ones
+# do not wait for the large one's fault run; each log is printed when all are
+# done. The curves are drawn last, so a broken plot script fails CI. The
+# pending list is printed whatever the verdicts were; the status is kept.
+test: netlist layout | venv
 	@st=0; $(PYTHON) -m pytest -q tests || st=1; \
 	for t in $(TCLTESTS); do tclsh $$t || st=1; done; \
 	for c in $(CONFIGS); do n=$$(basename $$c .toml); \
-	  ( signoff run $$c > build/$$n.signoff.log 2>&1; echo $$? > build/$$n.signoff.rc ) & done; wait; \
+	  ( signoff run $$c > build/$$n.signoff.log 2>&1; echo $$? > build/$$n.signoff.rc ) & done; \
+	( $(MAKE) --no-print-directory trim-transfer > build/trim_transfer.log 2>&1; echo $$? > build/trim_transfer.rc ) & wait; \
 	for c in $(CONFIGS); do n=$$(basename $$c .toml); echo "== signoff run $$c"; \
 	  cat build/$$n.signoff.log; [ "$$(cat build/$$n.signoff.rc)" = 0 ] || st=1; done; \
+	echo "== make trim-transfer"; cat build/trim_transfer.log; [ "$$(cat build/trim_transfer.rc)" = 0 ] || st=1; \
+	echo "== make datasheet-plots PLOTS_DIR=build/plots"; \
+	$(MAKE) --no-print-directory datasheet-plots PLOTS_DIR=build/plots || st=1; \
 	$(MAKE) --no-print-directory pending; exit $$st
 
 clean:

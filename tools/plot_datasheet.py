@@ -1,9 +1,12 @@
 #!/usr/bin/env python3
 import glob
+import json
 import math
 import os
 import re
+import shutil
 import sys
+import tempfile
 
 import matplotlib
 
@@ -17,8 +20,8 @@ CORNERS = ("tt", "ss", "ff", "sf", "fs")
 LABELS = {"tt": "tt, 1.2 V, 27 C", "ss": "ss, 1.0 V, -40 C", "ff": "ff, 1.32 V, 125 C",
           "sf": "sf, 1.0 V, -40 C", "fs": "fs, 1.32 V, 125 C"}
 USAGE = ("usage: plot_datasheet.py RUN TRIM_TRANSFER OUT\n"
-         "  RUN: the spec folder of `signoff run signoff/lirmac.toml`\n"
-         "  TRIM_TRANSFER: the spec folder of `make trim-transfer`\n"
+         "  RUN: the folder of `signoff run signoff/lirmac.toml`, with its report.json\n"
+         "  TRIM_TRANSFER: the folder of `make trim-transfer`\n"
          "  OUT: the folder for the PNGs")
 NUM = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
 
@@ -39,6 +42,20 @@ def figures(path):
     if not out:
         raise PlotError("no figures in %s" % path)
     return out
+
+
+def finished(run):
+    """The spec folder of a signoff run that wrote its report."""
+    path = os.path.join(run, "report.json")
+    if not os.path.isfile(path):
+        raise PlotError("no report %s: the run did not finish" % path)
+    try:
+        report = json.load(open(path))
+    except ValueError as e:
+        raise PlotError("garbled report %s: %s" % (path, e))
+    if not isinstance(report, dict) or "verdict" not in report:
+        raise PlotError("report %s has no verdict" % path)
+    return os.path.join(run, "spec")
 
 
 def need(fig, name, where):
@@ -138,14 +155,25 @@ def main(argv):
         print(USAGE, file=sys.stderr)
         return 2
     run, transfer, out = argv[1:]
+    if not os.path.isdir(out):
+        print("plot_datasheet: no folder %s" % out, file=sys.stderr)
+        return 1
+    # The curves are drawn in a scratch folder and moved together, so a failed
+    # run leaves the older set in OUT whole.
+    scratch = tempfile.mkdtemp(prefix=".plots", dir=out)
     try:
-        plot_transfer(run, out)
-        plot_delay(run, out)
-        plot_offset(run, out)
-        plot_trim(transfer, out)
+        spec = finished(run)
+        plot_transfer(spec, scratch)
+        plot_delay(spec, scratch)
+        plot_offset(spec, scratch)
+        plot_trim(os.path.join(transfer, "spec"), scratch)
+        for name in sorted(os.listdir(scratch)):
+            os.replace(os.path.join(scratch, name), os.path.join(out, name))
     except (PlotError, inl_fit.DataError) as e:
         print("plot_datasheet: %s" % e, file=sys.stderr)
         return 1
+    finally:
+        shutil.rmtree(scratch, ignore_errors=True)
     return 0
 
 
