@@ -121,8 +121,10 @@ sigma: netlist layout | venv
 	tclsh records/sigma.tcl build/signoff/sigma/spec/offset_raw $(SIGMA_CORNERS)
 
 # The trim transfer at tt, nominal devices: the trip point at each of the 32 codes.
+TRANSFER := signoff sim signoff/lirmac.toml offset_codes --corner tt --out build/signoff/trim_transfer
+
 trim-transfer: netlist layout | venv
-	signoff sim signoff/lirmac.toml offset_codes --corner tt --out build/signoff/trim_transfer
+	$(TRANSFER)
 
 # The model's long runs, on the parameters that the model bench characterises
 # at tt and ss. A failed bench leaves no parameter file, so the script fails.
@@ -136,30 +138,33 @@ model-records: netlist layout | venv
 # Drawn from the last `signoff run signoff/lirmac.toml` and `make trim-transfer`.
 # make test writes them into build/plots, so CI leaves the committed ones alone.
 PLOTS_DIR ?= doc
+PLOT      := $(PYTHON) tools/plot_datasheet.py build/signoff/lirmac build/signoff/trim_transfer
 
 datasheet-plots: | build/venv/.plots
 	@mkdir -p $(PLOTS_DIR)
-	$(PYTHON) tools/plot_datasheet.py build/signoff/lirmac build/signoff/trim_transfer $(PLOTS_DIR)
+	$(PLOT) $(PLOTS_DIR)
+
+PENDING := echo "== signoff/pending: what is not met or not built yet"; cat signoff/pending
 
 pending:
-	@echo "== signoff/pending: what is not met or not built yet"; cat signoff/pending
+	@$(PENDING)
 
 # The configurations and the trim transfer run side by side, so the small ones
 # do not wait for the large one's fault run; each log is printed when all are
 # done. The curves are drawn last, so a broken plot script fails CI. The
 # pending list is printed whatever the verdicts were; the status is kept.
-test: netlist layout | venv
+# The recipe calls no $(MAKE), because make -n would then run it whole.
+test: netlist layout | venv build/venv/.plots
 	@st=0; $(PYTHON) -m pytest -q tests || st=1; \
 	for t in $(TCLTESTS); do tclsh $$t || st=1; done; \
 	for c in $(CONFIGS); do n=$$(basename $$c .toml); \
 	  ( signoff run $$c > build/$$n.signoff.log 2>&1; echo $$? > build/$$n.signoff.rc ) & done; \
-	( $(MAKE) --no-print-directory trim-transfer > build/trim_transfer.log 2>&1; echo $$? > build/trim_transfer.rc ) & wait; \
+	( $(TRANSFER) > build/trim_transfer.log 2>&1; echo $$? > build/trim_transfer.rc ) & wait; \
 	for c in $(CONFIGS); do n=$$(basename $$c .toml); echo "== signoff run $$c"; \
 	  cat build/$$n.signoff.log; [ "$$(cat build/$$n.signoff.rc)" = 0 ] || st=1; done; \
-	echo "== make trim-transfer"; cat build/trim_transfer.log; [ "$$(cat build/trim_transfer.rc)" = 0 ] || st=1; \
-	echo "== make datasheet-plots PLOTS_DIR=build/plots"; \
-	$(MAKE) --no-print-directory datasheet-plots PLOTS_DIR=build/plots || st=1; \
-	$(MAKE) --no-print-directory pending; exit $$st
+	echo "== trim transfer"; cat build/trim_transfer.log; [ "$$(cat build/trim_transfer.rc)" = 0 ] || st=1; \
+	echo "== datasheet curves into build/plots"; mkdir -p build/plots; $(PLOT) build/plots || st=1; \
+	$(PENDING); exit $$st
 
 clean:
 	rm -rf build
