@@ -19,7 +19,7 @@ all: netlist
 # made once under build/. Its bin is first on PATH for every recipe, so the
 # benches that signoff starts as `python3 benches/...` find it too.
 export PATH := $(VENV)/bin:$(PATH)
-PACKAGES   := 'numpy==2.*' 'pytest==9.*' 'klayout==0.30.*'
+PACKAGES      := 'numpy==2.*' 'pytest==9.*' 'klayout==0.30.*'
 PLOT_PACKAGES := 'matplotlib==3.*'
 
 venv: build/venv/.made
