@@ -149,21 +149,21 @@ PENDING := echo "== signoff/pending: what is not met or not built yet"; cat sign
 pending:
 	@$(PENDING)
 
-# The configurations and the trim transfer run side by side, so the small ones
-# do not wait for the large one's fault run; each log is printed when all are
-# done. The curves are drawn last, so a broken plot script fails CI. The
+# The configurations run side by side, so the small ones do not wait for the
+# large one's fault run; each log is printed when all are done. The curves are
+# drawn last, so a broken plot script fails CI; the trim transfer's curve is
+# left out, because its 512 runs are a record (make trim-transfer). The
 # pending list is printed whatever the verdicts were; the status is kept.
 # The recipe calls no $(MAKE), because make -n would then run it whole.
 test: netlist layout | venv build/venv/.plots
 	@st=0; $(PYTHON) -m pytest -q tests || st=1; \
 	for t in $(TCLTESTS); do tclsh $$t || st=1; done; \
 	for c in $(CONFIGS); do n=$$(basename $$c .toml); \
-	  ( signoff run $$c > build/$$n.signoff.log 2>&1; echo $$? > build/$$n.signoff.rc ) & done; \
-	( $(TRANSFER) > build/trim_transfer.log 2>&1; echo $$? > build/trim_transfer.rc ) & wait; \
+	  ( signoff run $$c > build/$$n.signoff.log 2>&1; echo $$? > build/$$n.signoff.rc ) & done; wait; \
 	for c in $(CONFIGS); do n=$$(basename $$c .toml); echo "== signoff run $$c"; \
 	  cat build/$$n.signoff.log; [ "$$(cat build/$$n.signoff.rc)" = 0 ] || st=1; done; \
-	echo "== trim transfer"; cat build/trim_transfer.log; [ "$$(cat build/trim_transfer.rc)" = 0 ] || st=1; \
-	echo "== datasheet curves into build/plots"; mkdir -p build/plots; $(PLOT) build/plots || st=1; \
+	echo "== datasheet curves into build/plots"; mkdir -p build/plots; \
+	$(PYTHON) tools/plot_datasheet.py build/signoff/lirmac - build/plots || st=1; \
 	$(PENDING); exit $$st
 
 clean:

@@ -21,7 +21,7 @@ LABELS = {"tt": "tt, 1.2 V, 27 C", "ss": "ss, 1.0 V, -40 C", "ff": "ff, 1.32 V, 
           "sf": "sf, 1.0 V, -40 C", "fs": "fs, 1.32 V, 125 C"}
 USAGE = ("usage: plot_datasheet.py RUN TRIM_TRANSFER OUT\n"
          "  RUN: the folder of `signoff run signoff/lirmac.toml`, with its report.json\n"
-         "  TRIM_TRANSFER: the folder of `make trim-transfer`\n"
+         "  TRIM_TRANSFER: the folder of `make trim-transfer`, or - to leave its curve out\n"
          "  OUT: the folder for the PNGs")
 NUM = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
 
@@ -166,7 +166,10 @@ def main(argv):
         plot_transfer(spec, scratch)
         plot_delay(spec, scratch)
         plot_offset(spec, scratch)
-        plot_trim(os.path.join(transfer, "spec"), scratch)
+        if transfer == "-":
+            print("plot_datasheet: plot_trim.png not drawn, no trim transfer given (make trim-transfer)")
+        else:
+            plot_trim(os.path.join(transfer, "spec"), scratch)
         for name in sorted(os.listdir(scratch)):
             os.replace(os.path.join(scratch, name), os.path.join(out, name))
     except (PlotError, inl_fit.DataError) as e:
