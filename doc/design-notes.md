@@ -386,3 +386,50 @@ generator refuses sides under 2 um, so the 1.2 um compensation MIMs are drawn fr
 DRC faults fixed on the way: NW.e (tie strip 0.1 um from the well edge), M3.d and M2.d (minimum
 area of short pads and tracks), M1.b and V1.b (via pads too close), M2.b (a pad beside the next T
 line), and one OUTN to VSS short from a shield track on the output's height.
+
+**Y5. The common-centroid latch is 15 ps slower: 1.931 / 1.689 ns against 1.916 / 1.673 ns at
+ss, 1.0 V, -40 / 125 C** (`signoff run signoff/lirmac_core.toml`, extracted). Cause: each half
+of M11 and M16 is one 1/0.13 um finger, and narrow nMOS fingers are weaker in the kit's model. At
+ss, -40 C and Vds = 1.0 V two 1 um fingers carry 81 % of the current of one 2 um finger at
+Vgs = 0.6 V and 92 % at 1.0 V (a hand-run deck, not kept). The old layout's wiring with the new
+devices gives 1.926 ns at code 15, so the split costs 10 ps. M12 and M17 in 1 um fingers would
+cost 7 ps more, so each half of them is one 2 um finger on an island of its own. M10 and M15 in
+0.5 um fingers cost nothing. The other 5 ps is the wiring of the Di' and SW nodes, which must now
+cross the latch. Not fixed: a cross-quad of a 2 um device has no finger wider than 1 um, and no
+size was changed.
+
+**Y6. The first cross-quad latch was 43 ps slower: 1.959 ns at ss, 1.0 V, -40 C**
+(`signoff sim signoff/lirmac_core.toml delay --corner ss`). Besides 16 ps from the 1 um fingers of
+M11 and M12 (Y5), 26 ps came from wiring. We measured what a femtofarad costs by hand runs of the delay bench's comparator library
+at code 15, 1 mV either side of the trip, on an extracted cross-quad comparator with capacitors
+added (runs not kept):
+
+| added | delay at ss, 1.0 V, -40 C |
+|---|---|
+| 1 fF from DIPB and from DINB to ground | +10.4 ps |
+| 1 fF from OUTP and from OUTN to ground | +4.0 ps |
+| 1 fF from SWN and from SWP to ground | +1.3 ps |
+| 1 fF between OUTP and OUTN | +9.0 ps |
+| 1 fF each, OUTN to DIPB and OUTP to DINB | +11.6 ps |
+| 1 fF each, OUTN to DINB and OUTP to DIPB | +7.7 ps |
+| 1 fF between DIPB and DINB | +2.3 ps |
+| 1 fF each, SWN to OUTN and SWP to OUTP | +14.5 ps |
+| 1 fF each, SWN to OUTP and SWP to OUTN | +18.7 ps |
+| 1 fF each, SWN to DIPB and SWP to DINB | +28 ps |
+| 1 fF each, SWN to DINB and SWP to DIPB | +15 ps |
+| 1 fF between SWN and SWP | -1.0 ps |
+
+Extracting variants of the script found the large couplings: Metal3 stairs taking VSS to the top
+rail beside DIPB's vertical (1.1 fF on each Di' node), output risers over the SW strips, NB's
+output stairs over the other output's hookups and full-width VSS tracks beside the Di' crossings.
+Fix: VSS on a track at the foot of the latch's channel, drawn apart on the two sides, output
+risers over no strip above the gate channel, NB's output drains on a track of their own above NB,
+DIPB and DINB between the outputs and the SW risers half a pitch outside the rows. Beyond that,
+moving a riser or adding a grounded shield only moved coupling from one pair of nets to another.
+The last four variants ended at 1.930 to 1.931 ns.
+
+**Y7. (script) DRC faults of the cross-quad latch.** Two vias of one net 0.255 um apart fail V1.b
+and V2.b (0.22 um), so NB's output gate lands in Metal1 on NA's drain via and the output risers
+step across in Metal3. A 0.16 um Metal1 line between a 0.3 um gate contact and a 0.3 um via pad
+left an M1.b notch, and that stretch is drawn 0.3 um wide. A stair in NA pointing up met the SW
+track above it (M2.b, M3.b), so it points down.

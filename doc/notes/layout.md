@@ -10,7 +10,7 @@ capacitance only), unless it says otherwise.
 
 | cell | size | DRC | LVS | wiring |
 |---|---|---|---|---|
-| lirmac_comp | 17.80 x 42.33 um, 753.5 um2 | no violation | 33 devices and 9 ports match | 93.2 fF |
+| lirmac_comp | 17.80 x 48.24 um, 858.7 um2 | no violation | 29 devices and 9 ports match | 86.7 fF |
 | lirmac_trim | 43.8 x 11.63 um, 509.4 um2 | no violation | 36 devices and 12 ports match | 100.0 fF |
 
 ## lirmac_comp
@@ -24,14 +24,42 @@ capacitance only), unless it says otherwise.
 - The neutralisers sit beside their Di nodes, mirrored, with their gates on the pair's gate track.
   The compensation MIMs are mirrored over the clock copy, top plates on TopMetal1; the small pair
   takes CLKC from its vertical.
-- The latch pairs (M3/M4, M5/M7, M6/M8, M9 to M18) are mirrored about the cell's axis, not in
-  common centroid. A VSS track on each side of the output crossing gives OUTP and OUTN the same
-  neighbours.
+- The latch's pairs M10/M15, M11/M16 and M12/M17 are cross-quads like the input pair. Row a
+  holds half of M10, M11 and M12 left of the axis and half of M15, M16 and M17 right of it, and
+  row b holds the other halves the other way round. The pMOS rows are PA (row a, with M13 and M9)
+  and PB under it. The nMOS rows are NA (row a, with M6) and NB over it, and each half of M12 and
+  M17 is one 2 um finger on an island of its own. The precharge switches, the Di' inverters and
+  the reset pMOS stay mirrored in row a. The table gives the finger order, left to right, with |
+  for the cell's axis.
+
+| pair | fingers | row a | row b | centroids apart |
+|---|---|---|---|---|
+| M1/M2 | 4 x 3/0.5 um each | M2 M2 \| M1 M1 | M1 M1 \| M2 M2 | 0 |
+| M12/M17 | 2 x 2/0.13 um | M12 \| M17 | M17 \| M12 | 0 |
+| M11/M16 | 2 x 1/0.13 um | M11 \| M16 | M16 \| M11 | 0 |
+| M10/M15 | 2 x 0.5/0.13 um | M10 \| M15 | M15 \| M10 | 0 |
+| M13/M18, M9/M14 | 1 x 0.5/0.13 um | M13 M9 M10 \| M15 M14 M18 | | 3.45, 2.43 um |
+| M3/M4, M5/M7 | 1 and 4 x 1/0.13 um | M3 M5 M5 M5 M5 \| M7 M7 M7 M7 M4 | | 10.35, 7.80 um |
+| M6/M8 | 1 x 0.3/0.13 um | M6 M12 M11 \| M16 M17 M8 | | 9.33 um |
+| MXN/MXP | 10 x 1/0.13 um | MXN \| MXP | | 6.20 um |
+
+- `make layout` computes each pair's centroids from the fingers it draws and writes their distance
+  to `build/layout/lirmac_comp.log`. The last column is taken from there.
+- Each output rises in Metal3 from PB's drain through the crossing below PA to the gate channel,
+  steps there into the gap between the M12 and M11 islands and goes on up to NB's drain. The
+  outputs, DIPB and DINB cross the latch's channel on Metal2 in the order OUTN, DINB, a free
+  track, DIPB, OUTP, so each net has the same neighbours as its partner. Below PA the two output
+  crossings are a track apart. The SW nodes cross at the foot of the latch's channel, and M13's
+  and M18's drains reach them in Metal3 half a pitch outside the rows.
+- With this latch the extracted delay is 1.931 / 1.689 ns at ss, 1.0 V, -40 / 125 C, against
+  1.916 / 1.673 ns with the mirrored latch. Design note Y5 gives the cause. Kickback
+  (`signoff sim signoff/lirmac.toml kickback --corner ff`) is 1.2004 / 1.0695 mV.
 - Substrate ties run across the cell at y = 12.05 um and at the top, n-well ties in both wells.
-- Ports are on Metal3 (DIP/DIN at x = -+6.0 um, INP/INN at -+7.0 um). The inner nets TAIL, DIPB,
-  DINB, SWP, SWN, CKS and CKSB are labelled, so the extracted netlist keeps their names.
-- Extracted wiring: DIP and DIN 7.6 fF each, DIPB and DINB 5.2, OUTP and OUTN 7.0 and 7.1, SWP
-  and SWN 3.7, TAIL 8.4, INP and INN 13.9 and 13.8 fF.
+- Ports are on Metal3 (DIP/DIN at x = -+6.0 um, INP/INN at -+7.0 um, OUTP/OUTN on their risers
+  at -+0.96 um). The inner nets TAIL, DIPB, DINB, SWP, SWN, CKS and CKSB are labelled, so the
+  extracted netlist keeps their names.
+- Extracted wiring: DIP and DIN 7.5 and 7.6 fF, DIPB and DINB 5.7 and 5.8, OUTP and OUTN 6.3
+  each, SWN and SWP 5.1 and 4.8, TAIL 8.3, INP and INN 13.9 and 13.8 fF.
 
 ## lirmac_trim
 
