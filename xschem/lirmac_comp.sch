@@ -164,7 +164,7 @@ N 240 310 240 340 {lab=TAIL}
 N -240 340 240 340 {lab=TAIL}
 C {lab_wire.sym} 120 340 0 0 {name=l17 lab=TAIL}
 N 0 340 0 450 {lab=TAIL}
-C {sg13g2_pr/sg13_lv_nmos.sym} -20 480 0 0 {name=M0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 480 0 0 {name=M0 l=0.13u w=0.55u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.17p ad=0.17p ps=1.68u pd=1.68u"}
 N 0 480 0 510 {lab=VSS}
 N 0 510 0 560 {lab=VSS}
@@ -246,7 +246,8 @@ N -960 690 -600 690 {lab=CKS}
 C {lab_wire.sym} -800 690 0 0 {name=l31 lab=CKS}
 
 T {tail in triode: a slow Di fall (0.45 ns at tt)
-leaves 1 mV a Di' skew the latch resolves at ss} 100 462 0 0 0.2 0.2 {}
+leaves 1 mV a Di' skew the latch resolves at ss;
+0.55 um sets the kickback at ff (0.6 um: 1.49 mV)} 100 462 0 0 0.2 0.2 {}
 T {6 um2: sigma(dVt) 2.2 mV; W/L 24
 holds it near weak inversion} -460 218 0 0 0.2 0.2 {}
 T {matched to M1, common centroid} 300 230 0 0 0.2 0.2 {}

@@ -5,9 +5,9 @@ V {}
 S {}
 E {}
 T {lirmac_trim: 5-bit capacitive offset trim on the Di nodes
-Unit: an NMOS 0.3/0.13 with its gate on Di and source and drain on a driven node X. X = 0: channel inverted
-while Di > Vt, about 0.6 fF. X = VDD: overlap and fringe only, about 0.37 fF. The switched part dCu is about
-0.23 fF against C_Di of about 44 fF a side, so a step is 0.5 % of the Di split.
+Unit: an NMOS 0.15/0.3 with its gate on Di and source and drain on a driven node X. X = 0: channel inverted
+while Di > Vt, about 0.7 fF. X = VDD: overlap and fringe only, about 0.15 fF. The long, narrow gate puts most
+of the unit in its channel, so the trim reaches +-16 mV at tt with little fixed load on Di.
 Bit k: 2^k units on DIP (on when Tk = 1) and 2^k on DIN (on when Tk = 0). Every code has 31 units on and 31 off,
 so the Di load is the same at every code and offset(c) = raw + (c - 15.5) step.
 Junction areas: W x 0.34 um a strip, inner finger strips counted like end strips.} -520 -520 0 0 0.3 0.3 {}
@@ -56,8 +56,8 @@ N 80 -60 80 60 {lab=XP0}
 N 120 -30 120 30 {lab=XN0}
 N 120 0 290 0 {lab=XN0}
 C {lab_wire.sym} 260 0 0 0 {name=l2 lab=XN0}
-C {sg13g2_pr/sg13_lv_nmos.sym} -420 0 0 0 {name=MUP0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.102p ad=0.102p ps=1.28u pd=1.28u"}
+C {sg13g2_pr/sg13_lv_nmos.sym} -420 0 0 0 {name=MUP0 l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.051p ad=0.051p ps=0.98u pd=0.98u"}
 N -480 0 -440 0 {lab=DIP}
 N -400 -30 -400 -40 {lab=XP0}
 N -400 -40 -250 -40 {lab=XP0}
@@ -66,8 +66,8 @@ N -250 40 -400 40 {lab=XP0}
 N -400 40 -400 30 {lab=XP0}
 N -400 0 -340 0 {lab=VSS}
 C {lab_pin.sym} -340 0 2 0 {name=l3 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 0 0 1 {name=MUN0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.102p ad=0.102p ps=1.28u pd=1.28u"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 0 0 1 {name=MUN0 l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.051p ad=0.051p ps=0.98u pd=0.98u"}
 N 480 0 520 0 {lab=DIN}
 N 440 -30 440 -40 {lab=XN0}
 N 440 -40 290 -40 {lab=XN0}
@@ -109,8 +109,8 @@ N 80 200 80 320 {lab=XP1}
 N 120 230 120 290 {lab=XN1}
 N 120 260 290 260 {lab=XN1}
 C {lab_wire.sym} 260 260 0 0 {name=l8 lab=XN1}
-C {sg13g2_pr/sg13_lv_nmos.sym} -420 260 0 0 {name=MUP1 l=0.13u w=0.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.204p ad=0.102p ps=2.56u pd=1.28u"}
+C {sg13g2_pr/sg13_lv_nmos.sym} -420 260 0 0 {name=MUP1 l=0.3u w=0.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.102p ad=0.051p ps=1.96u pd=0.98u"}
 N -480 260 -440 260 {lab=DIP}
 N -400 230 -400 220 {lab=XP1}
 N -400 220 -250 220 {lab=XP1}
@@ -119,8 +119,8 @@ N -250 300 -400 300 {lab=XP1}
 N -400 300 -400 290 {lab=XP1}
 N -400 260 -340 260 {lab=VSS}
 C {lab_pin.sym} -340 260 2 0 {name=l9 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 260 0 1 {name=MUN1 l=0.13u w=0.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.204p ad=0.102p ps=2.56u pd=1.28u"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 260 0 1 {name=MUN1 l=0.3u w=0.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.102p ad=0.051p ps=1.96u pd=0.98u"}
 N 480 260 520 260 {lab=DIN}
 N 440 230 440 220 {lab=XN1}
 N 440 220 290 220 {lab=XN1}
@@ -162,8 +162,8 @@ N 80 460 80 580 {lab=XP2}
 N 120 490 120 550 {lab=XN2}
 N 120 520 290 520 {lab=XN2}
 C {lab_wire.sym} 260 520 0 0 {name=l14 lab=XN2}
-C {sg13g2_pr/sg13_lv_nmos.sym} -420 520 0 0 {name=MUP2 l=0.13u w=1.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.306p ad=0.204p ps=3.84u pd=2.56u"}
+C {sg13g2_pr/sg13_lv_nmos.sym} -420 520 0 0 {name=MUP2 l=0.3u w=0.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.153p ad=0.102p ps=2.94u pd=1.96u"}
 N -480 520 -440 520 {lab=DIP}
 N -400 490 -400 480 {lab=XP2}
 N -400 480 -250 480 {lab=XP2}
@@ -172,8 +172,8 @@ N -250 560 -400 560 {lab=XP2}
 N -400 560 -400 550 {lab=XP2}
 N -400 520 -340 520 {lab=VSS}
 C {lab_pin.sym} -340 520 2 0 {name=l15 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 520 0 1 {name=MUN2 l=0.13u w=1.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.306p ad=0.204p ps=3.84u pd=2.56u"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 520 0 1 {name=MUN2 l=0.3u w=0.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.153p ad=0.102p ps=2.94u pd=1.96u"}
 N 480 520 520 520 {lab=DIN}
 N 440 490 440 480 {lab=XN2}
 N 440 480 290 480 {lab=XN2}
@@ -215,8 +215,8 @@ N 80 720 80 840 {lab=XP3}
 N 120 750 120 810 {lab=XN3}
 N 120 780 290 780 {lab=XN3}
 C {lab_wire.sym} 260 780 0 0 {name=l20 lab=XN3}
-C {sg13g2_pr/sg13_lv_nmos.sym} -420 780 0 0 {name=MUP3 l=0.13u w=2.4u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.51p ad=0.408p ps=6.4u pd=5.12u"}
+C {sg13g2_pr/sg13_lv_nmos.sym} -420 780 0 0 {name=MUP3 l=0.3u w=1.2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.255p ad=0.204p ps=4.9u pd=3.92u"}
 N -480 780 -440 780 {lab=DIP}
 N -400 750 -400 740 {lab=XP3}
 N -400 740 -250 740 {lab=XP3}
@@ -225,8 +225,8 @@ N -250 820 -400 820 {lab=XP3}
 N -400 820 -400 810 {lab=XP3}
 N -400 780 -340 780 {lab=VSS}
 C {lab_pin.sym} -340 780 2 0 {name=l21 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 780 0 1 {name=MUN3 l=0.13u w=2.4u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.51p ad=0.408p ps=6.4u pd=5.12u"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 780 0 1 {name=MUN3 l=0.3u w=1.2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.255p ad=0.204p ps=4.9u pd=3.92u"}
 N 480 780 520 780 {lab=DIN}
 N 440 750 440 740 {lab=XN3}
 N 440 740 290 740 {lab=XN3}
@@ -268,8 +268,8 @@ N 80 980 80 1100 {lab=XP4}
 N 120 1010 120 1070 {lab=XN4}
 N 120 1040 290 1040 {lab=XN4}
 C {lab_wire.sym} 260 1040 0 0 {name=l26 lab=XN4}
-C {sg13g2_pr/sg13_lv_nmos.sym} -420 1040 0 0 {name=MUP4 l=0.13u w=4.8u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.918p ad=0.816p ps=11.52u pd=10.24u"}
+C {sg13g2_pr/sg13_lv_nmos.sym} -420 1040 0 0 {name=MUP4 l=0.3u w=2.4u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.459p ad=0.408p ps=8.82u pd=7.84u"}
 N -480 1040 -440 1040 {lab=DIP}
 N -400 1010 -400 1000 {lab=XP4}
 N -400 1000 -250 1000 {lab=XP4}
@@ -278,8 +278,8 @@ N -250 1080 -400 1080 {lab=XP4}
 N -400 1080 -400 1070 {lab=XP4}
 N -400 1040 -340 1040 {lab=VSS}
 C {lab_pin.sym} -340 1040 2 0 {name=l27 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 1040 0 1 {name=MUN4 l=0.13u w=4.8u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.918p ad=0.816p ps=11.52u pd=10.24u"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 1040 0 1 {name=MUN4 l=0.3u w=2.4u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.459p ad=0.408p ps=8.82u pd=7.84u"}
 N 480 1040 520 1040 {lab=DIN}
 N 440 1010 440 1000 {lab=XN4}
 N 440 1000 290 1000 {lab=XN4}
@@ -291,8 +291,8 @@ C {lab_pin.sym} 380 1040 0 0 {name=l28 lab=VSS}
 T {bit 4: 16 units a side, X pull-down 4 um} 560 1030 0 0 0.2 0.2 {}
 
 T {TEST} -440 1160 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -420 1300 0 0 {name=MDUM l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.102p ad=0.102p ps=1.28u pd=1.28u"}
+C {sg13g2_pr/sg13_lv_nmos.sym} -420 1300 0 0 {name=MDUM l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.051p ad=0.051p ps=0.98u pd=0.98u"}
 N -480 1300 -440 1300 {lab=DIP}
 N -400 1270 -400 1260 {lab=VDD}
 N -400 1260 -250 1260 {lab=VDD}
@@ -303,8 +303,8 @@ N -400 1300 -340 1300 {lab=VSS}
 C {lab_pin.sym} -340 1300 2 0 {name=l29 lab=VSS}
 N -250 1300 -210 1300 {lab=VDD}
 C {lab_pin.sym} -210 1300 2 0 {name=l30 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 1300 0 1 {name=MPED l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.102p ad=0.102p ps=1.28u pd=1.28u"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 1300 0 1 {name=MPED l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.051p ad=0.051p ps=0.98u pd=0.98u"}
 N 480 1300 520 1300 {lab=DIN}
 N 440 1270 440 1260 {lab=XT}
 N 440 1260 290 1260 {lab=XT}
@@ -351,9 +351,10 @@ C {lab_pin.sym} -60 1940 2 0 {name=l35 lab=VSS}
 N -140 1790 -140 1850 {lab=XT}
 N -140 1820 240 1820 {lab=XT}
 C {lab_wire.sym} 100 1820 0 0 {name=l36 lab=XT}
-T {unit 0.3/0.13: a 0.2 um unit gave a
-0.57 mV step once the neutraliser
-loaded Di; now 0.81 mV at tt} -500 -80 0 1 0.2 0.2 {}
+T {unit 0.15/0.3: the channel, not the
+overlap, makes the switched part, so the
+step is 1 mV at tt for less Di load than
+0.3/0.13 units twice as wide} -500 -80 0 1 0.2 0.2 {}
 T {pull-downs scale with the bit: X must stay at 0
 while Di falls and 2^k gates pull on it (0.3 um
 everywhere left bit 4 0.3 step short)} 560 40 0 0 0.2 0.2 {}
