@@ -68,7 +68,7 @@ proc main {} {
 
     # TRIP POINTS AND STEP
     set trip_mid [::model::bisect_near {decide_input 16} 0.0 15e-3 $TOL_V]
-    set trip_zero [::model::bisect_near {decide_input 0} [expr {$trip_mid - 6e-3}] 6e-3 $TOL_V]
+    set trip_zero [::model::bisect_near {decide_input 0} [expr {$trip_mid - 14e-3}] 10e-3 $TOL_V]
     set step [expr {($trip_mid - $trip_zero) / 16.0}]
     if {!($step > 0)} {
         error "a lower code did not lower the trip point (step [expr {$step * 1e3}] mV)"

@@ -56,6 +56,14 @@ def main(argv):
             else:
                 off2 = u.offset(nxt, lo=off - 6e-3, hi=off + 1e-3, tol=WEIGHT_TOL)
             step = (off2 - off) / (nxt - code)
+            # the same code pair at the trim point, so the weight carries no DNL
+            if nxt > code:
+                off2_search = s.offset(nxt, lo=off_search - 1e-3, hi=off_search + 6e-3, tol=WEIGHT_TOL)
+            else:
+                off2_search = s.offset(nxt, lo=off_search - 6e-3, hi=off_search + 1e-3, tol=WEIGHT_TOL)
+            step_search = (off2_search - off_search) / (nxt - code)
+            if not step_search > 0:
+                raise cl.BenchError('trim step %.1f uV at the trim point is not positive' % (step_search * 1e6))
             r = comp('recheck', TRIM_VDD, TRIM_TEMP)
             off_again = r.offset(code, lo=off_search - 0.5e-3, hi=off_search + 0.5e-3, tol=TOL)
             print('offset_trim_point_mv = %.4f' % (off_search * 1e3))
@@ -63,6 +71,8 @@ def main(argv):
             print('same_draw_diff_uv = %.2f' % (abs(off_again - off_search) * 1e6))
             print('walk_mv = %.4f' % ((off - off_search) * 1e3))
             print('step_mv = %.4f' % (step * 1e3))
+            print('step_trim_point_mv = %.4f' % (step_search * 1e3))
+            print('weight = %.4f' % (step / step_search))
             # Two bisections of one draw agree within one resolution step.
             if abs(off_again - off_search) > TOL + 2e-6:
                 raise cl.BenchError('the 1.2 V, 27 C offset differs between phases by %.1f uV' % (abs(off_again - off_search) * 1e6))

@@ -19,13 +19,24 @@ module lirmac_column_model #(
   assign vdiff = (real'(thr) + 0.5 - real'(n)) * GAIN_V + OFFSET_V;
 endmodule
 
+// TRIP POINT
+// The raw offset at the mid code plus the code's distance from it in steps,
+// each step scaled by the trim's weight at the supply and temperature.
+function automatic real lirmac_trip_point(input real offset_v, input real step_v, input real weight,
+                                          input logic [4:0] code);
+  return offset_v + (real'(code) - 16.0) * step_v * weight;
+endfunction
+
 // COMPARATOR WITH TRIM
 // The strobe is CLK falling. The trip point is the raw offset at the mid code
-// plus the code's distance from it in steps; TEST shorts the input and lowers
-// the trip point by the pedestal. DOUT = 1 is OUTN falling (input above the trip).
+// plus the code's distance from it in steps, each step scaled by the trim's
+// weight at the model's supply and temperature; TEST shorts the input and
+// lowers the trip point by the pedestal. DOUT = 1 is OUTN falling (input above
+// the trip).
 module lirmac_comp_model #(
   parameter real OFFSET_V       = 0.0,      // trip point at code 16, TEST off
-  parameter real STEP_V         = 0.5e-3,   // trip point a code
+  parameter real STEP_V         = 0.5e-3,   // trip point a code, at the trim point (1.2 V, 27 C)
+  parameter real WEIGHT         = 1.0,      // step here over the step at the trim point
   parameter real PEDESTAL_STEPS = 0.5,      // TEST shift down, in steps
   parameter real T0_S           = 300e-12,  // regeneration law: t0 + tau ln(Vref / |v|)
   parameter real TAU_S          = 60e-12,
@@ -44,6 +55,7 @@ module lirmac_comp_model #(
   localparam real VMIN_V = 1e-6;
 
   int  seed = SEED;
+  real offset_v = OFFSET_V;   // a bench may set a die's own draw here before the first strobe
   real trip, v, magnitude, delay_s;
 
   function automatic real gauss();
@@ -52,7 +64,7 @@ module lirmac_comp_model #(
 
   function automatic real trip_point(input logic [4:0] code, input logic in_test);
     real t;
-    t = OFFSET_V + (real'(code) - 16.0) * STEP_V;
+    t = lirmac_trip_point(offset_v, STEP_V, WEIGHT, code);
     return in_test ? t - PEDESTAL_STEPS * STEP_V : t;
   endfunction
 
@@ -83,6 +95,7 @@ module lirmac_model #(
   parameter real COL_OFFSET_V   = 0.0,
   parameter real OFFSET_V       = 0.0,
   parameter real STEP_V         = 0.5e-3,
+  parameter real WEIGHT         = 1.0,
   parameter real PEDESTAL_STEPS = 0.5,
   parameter real T0_S           = 300e-12,
   parameter real TAU_S          = 60e-12,
@@ -104,7 +117,7 @@ module lirmac_model #(
   lirmac_column_model #(.GAIN_V(GAIN_V), .OFFSET_V(COL_OFFSET_V)) column (
     .in(in), .w(w), .thr(thr), .vdiff(vdiff));
 
-  lirmac_comp_model #(.OFFSET_V(OFFSET_V), .STEP_V(STEP_V), .PEDESTAL_STEPS(PEDESTAL_STEPS),
+  lirmac_comp_model #(.OFFSET_V(OFFSET_V), .STEP_V(STEP_V), .WEIGHT(WEIGHT), .PEDESTAL_STEPS(PEDESTAL_STEPS),
                       .T0_S(T0_S), .TAU_S(TAU_S), .VREF_V(VREF_V), .NOISE_V(NOISE_V),
                       .SEED(SEED)) comp (
     .clk(clk), .vin(-vdiff), .trim(trim), .test(test), .dout(dout), .decided(decided));

@@ -425,10 +425,10 @@ proc production_trim {args} {
 
     # step to the next code up
     if {$code < 31} {
-        set next [::trim::trip $sample [expr {$code + 1}] 1 [expr {$after_one + 0.6e-3}] 0.6e-3 $::trim::tolerance]
+        set next [::trim::trip $sample [expr {$code + 1}] 1 [expr {$after_one + 1.0e-3}] 1.0e-3 $::trim::tolerance]
         set step [expr {$next - $after_one}]
     } else {
-        set previous [::trim::trip $sample 30 1 [expr {$after_one - 0.6e-3}] 0.6e-3 $::trim::tolerance]
+        set previous [::trim::trip $sample 30 1 [expr {$after_one - 1.0e-3}] 1.0e-3 $::trim::tolerance]
         set step [expr {$after_one - $previous}]
     }
     if {!($step > 0)} {
