@@ -11,7 +11,7 @@ LAYOUTS    := $(DRAWN:%=build/layout/%.gds)
 CONFIGS    := $(wildcard signoff/*.toml)
 CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv schematics netlist layout plots column check test signoff pending review crossings mismatch-column walk model-records trim-transfer ctrl sigma datasheet-plots clean
+.PHONY: all venv schematics netlist layout plots column check test signoff pending review crossings mismatch-column walk yield model-records trim-transfer ctrl sigma datasheet-plots clean
 all: netlist
 
 # PYTHON PACKAGES
@@ -109,6 +109,14 @@ mismatch-column: netlist layout | venv
 
 walk: netlist layout | venv
 	-signoff run records/walk.toml
+
+# The model's yield record on the walk and sigma records: 100 batches of 1000
+# seeded dies, trimmed by the sequencer in Icarus. NOISE_MV is the .noise
+# estimate of the noise row, worst corner.
+NOISE_MV ?= 0.21
+
+yield:
+	tclsh records/yield.tcl build/signoff/walk build/signoff/sigma/spec/offset_raw $(NOISE_MV) 100 8
 
 # The raw offset's spread at tt and ss, 200 fixed seeds, and each corner's
 # sigma with its 95 % upper bound. SIGMA_TRIAL="--samples 4 --corner tt" with

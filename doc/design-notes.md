@@ -96,6 +96,45 @@ it at the slow ones: 1.575 mV at ss, 1.0 V, -40 C with the MIM corner bcs (1.520
 1.474 mV at ss_cold. The row, set at the fast corner, is met; the slow crossings are listed in
 signoff/pending (kickback_slow), with no fix yet, as the kick's timing has been probed at ff alone.
 
+**C10. The trim did not hold for the tail of the offset distribution: range +-6 mV, weight 0.48 to
+1.46.** The one-time trim must reach +-4 design sigma (about +-12.4 mV) at tt and ss and keep its
+weight, the step at a point over the step at 1.2 V, 27 C, within 0.75 to 1.25 at the twelve
+points of the offset row. We ran each trial on a short bench outside signoff: the extracted
+comparator (CI run of 08cd262) with the extracted trim netlist, its units rescaled by hand,
+nominal devices, the trip point bisected to 20 uV. The weight is the step over codes 12 to 20,
+the range the trip points of codes 0 and 31 at 1.2 V, 27 C, the delay is 1 mV into 10 fF at ss,
+1.0 V, and the kickback is the kickback deck at ff with the same netlists.
+
+| trial | range tt / ss (mV) | weight, lowest to highest | delay -40 / 125 C (ns) | kickback -40 / 125 C (mV) |
+|---|---|---|---|---|
+| as built: unit 0.3/0.13, tail 0.5 um | -6.34..+5.71 / -5.38..+4.78 | 0.478 (ss, 1.0 V, -40 C) to 1.463 (ss, 1.32 V, 125 C) | 1.916 / 1.673 | 1.204 / 1.066 |
+| probe: ideal 0.5 fF units behind ideal switches | | 0.678 to 1.353 | | |
+| probe: the same, no neutralisers | +-42 / +-40 | 0.688 to 1.347 | 1.236 / 1.130 | |
+| probe: the same, a fixed 1/0.5 um lv or 2/0.45 um hv NMOS load on each Di | | 0.685 to 1.353, 0.688 to 1.341 | | |
+| 1: unit 0.6/0.13, tail 0.8 um | -12.1..+11.5 / -10.3..+9.7 | 0.491 to 1.449 | 1.453 / 1.301 | 1.786 / 1.612 |
+| 1b: unit 0.6/0.13, tail 1.0 um, half the neutralisers | -14.8..+14.1 / -12.5..+11.8 | 0.503 to 1.461 | 1.138 / 1.042 | 2.100 / 2.026 |
+| 1c: unit 0.3/0.13, tail 0.8 um | | | | 1.789 / 1.615 |
+| 1d: unit 0.6/0.13, tail 0.5 um | | | 2.146 / 1.852 | 1.203 / 1.077 |
+| 2: unit 0.3/0.26, tail 0.6 um | -23.0..+22.4 / -20.1..+19.5 | 0.545 to 1.387 | 1.774 / 1.568 | 1.487 / 1.233 |
+| 2b: unit 0.3/0.2, tail 0.55 um | -15.4..+14.9 / -13.4..+12.8 | 0.518 to 1.404 | 1.842 / 1.620 | 1.360 / 1.110 |
+| 3: unit 0.15/0.4, tail 0.55 um | -22.7..+22.1 / -19.9..+19.3 | 0.577 to 1.375 | 1.822 / 1.604 | 1.360 / 1.109 |
+| 3b: unit 0.15/0.3, tail 0.55 um (drawn) | -16.3..+15.7 / -14.2..+13.6 | 0.555 to 1.385 | 1.762 / 1.556 | 1.361 / 1.104 |
+| 3c: unit 0.15/0.3, tail 0.6 um | -16.8..+16.2 / -14.6..+14.0 | | 1.640 / 1.458 | 1.489 / 1.234 |
+
+Causes. The extracted 0.3/0.13 unit was mostly overlap and fringe, which load Di at every code,
+and its channel, the part that switches, is near threshold with Di between VDD - 0.45 V and VDD
+at 1.0 V and -40 C. A long, narrow gate puts the switched part in the channel, so the range grows
+for little load (trial 3b against 1d). Even ideal linear units walk from 0.68 to 1.35: the trim
+moves the Di split by dC / C, and the input pair turns that into an input offset through its
+I / gm, which grows with temperature (near weak inversion) and with the tail current (with VDD).
+A fixed load on Di scales the step at every point alike and leaves the walk where it was. The
+kickback follows the tail current (1c against 1d), so the delay cannot be bought with the tail
+beyond about 0.55 um while the kickback row holds.
+
+Fix, as far as it goes: units of 0.15/0.3 um and a 0.55 um tail (trial 3b), drawn. The range
+target is met on this bench; the delay (1.7 ns) and the weight band are not, and the walk figures
+of the drawn cells are in the walk record (`doc/records.md`).
+
 ## Column (lirmac_bitcell, lirmac_prech, lirmac_thresh, lirmac_column)
 
 **K1. The VCM switches were too weak at ss, -40 C, 1.0 V.** The first transmission gates
