@@ -302,7 +302,7 @@ foreach {p n gxc out in w_p w_n} {
     hook gates $n $clock_gates
     hook strips $n [dict merge $clock_drains_n [dict create VSS $vss_rail_n]]
 }
-island M0 n -0.405 $clock_n 0.5 0.13 {TAIL CLKC VSS} d 7.95
+island M0 n -0.405 $clock_n 0.55 0.13 {TAIL CLKC VSS} d 7.95
 hook gates M0 $clock_gates
 hook strips M0 [dict merge $clock_drains_n [dict create VSS $vss_rail_n]]
 

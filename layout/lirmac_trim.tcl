@@ -53,24 +53,27 @@ proc via3 {x y} {
 proc stack12 {x y} { via1 $x $y; via2 $x $y }
 
 # GEOMETRY
-# Every unit is a 0.3/0.13 finger on its own island. A column holds up to four
+# Every unit is a 0.15/0.3 finger on its own island. A column holds up to four
 # islands under one vertical gate, so DIP and DIN reach four units through one
-# contact and carry little wire.
-set pitch   1.02        ;# column pitch
+# contact and carry little wire. The 0.15 um channel cannot hold a contact, so
+# each island is a dogbone: 0.3 um landings 0.07 um clear of the gate.
+set pitch   1.25        ;# column pitch
 set stripe  0.51        ;# island pitch
-set w       0.30
-set half    0.405       ;# island half width
-set sd      0.255       ;# gate centre to contact centre
+set w       0.15        ;# channel width
+set l       0.30        ;# gate length
+set land    0.30        ;# landing side
+set half    [expr {$l / 2 + 0.07 + $land}]  ;# island half length
+set sd      [expr {$l / 2 + 0.07 + $land / 2}]  ;# gate centre to contact centre
 set x0      3.00        ;# centre of the west dummy column
 set ybot    5.00        ;# bottom edge of stripe 4
-set ytop    [expr {$ybot + 3 * $stripe + $w}]
+set ytop    [expr {$ybot + 3 * $stripe + $land}]
 set track   0.50        ;# channel track pitch
 set busgap  0.62        ;# island edge to DIP or DIN bus centre
 
 proc colx {c} { global x0 pitch; return [expr {$x0 + $c * $pitch}] }
 proc stripey {s} {
-    global ybot stripe w
-    return [expr {$ybot + (4 - $s) * $stripe + $w / 2.0}]
+    global ybot stripe land
+    return [expr {$ybot + (4 - $s) * $stripe + $land / 2.0}]
 }
 proc upper {i} { global ytop track; return [expr {$ytop + 1.05 + $i * $track}] }
 proc lower {i} { global ybot track; return [expr {$ybot - 1.05 - $i * $track}] }
@@ -79,30 +82,38 @@ proc lower {i} { global ybot track; return [expr {$ybot - 1.05 - $i * $track}] }
 # bottom for DIN; the source-drain straps are joined at the far end so that
 # the riser to the channel crosses the other side's bus, never its own.
 proc unitcolumn {c stripes gate} {
-    global half sd w ytop ybot busgap
+    global half sd w l land ytop ybot busgap
     set xc [colx $c]
+    set hl [expr {$l / 2.0}]
     set ys {}
     foreach s $stripes { lappend ys [stripey $s] }
     set yhi [tcl::mathfunc::max {*}$ys]
     set ylo [tcl::mathfunc::min {*}$ys]
     foreach y $ys {
         rect ndiff [expr {$xc - $half}] [expr {$y - $w / 2}] [expr {$xc + $half}] [expr {$y + $w / 2}]
-        square ndc [expr {$xc - $sd}] $y 0.16
-        square ndc [expr {$xc + $sd}] $y 0.16
+        foreach s {-1 1} {
+            rect ndiff [expr {$xc + $s * ($hl + 0.07)}] [expr {$y - $land / 2}] [expr {$xc + $s * $half}] [expr {$y + $land / 2}]
+            square ndc [expr {$xc + $s * $sd}] $y 0.16
+        }
     }
     foreach dx [list -$sd $sd] {
         rect metal1 [expr {$xc + $dx - 0.08}] [expr {$ylo - 0.13}] [expr {$xc + $dx + 0.08}] [expr {$yhi + 0.13}]
     }
+    # Past the end caps the gate narrows to 0.13 um on its way to the contact,
+    # which takes field poly off Di.
+    set glo [expr {$ylo - $w / 2 - 0.18}]
+    set ghi [expr {$yhi + $w / 2 + 0.18}]
+    rect poly [expr {$xc - $hl}] $glo [expr {$xc + $hl}] $ghi
     if {$gate eq "top"} {
-        rect poly [expr {$xc - 0.065}] [expr {$ylo - $w / 2 - 0.18}] [expr {$xc + 0.065}] [expr {$ytop + $busgap}]
+        rect poly [expr {$xc - 0.065}] $ghi [expr {$xc + 0.065}] [expr {$ytop + $busgap}]
         polycontact $xc [expr {$ytop + $busgap}] 0
         set yjoin $ylo
     } else {
-        rect poly [expr {$xc - 0.065}] [expr {$ybot - $busgap}] [expr {$xc + 0.065}] [expr {$yhi + $w / 2 + 0.18}]
+        rect poly [expr {$xc - 0.065}] [expr {$ybot - $busgap}] [expr {$xc + 0.065}] $glo
         polycontact $xc [expr {$ybot - $busgap}] 0
         set yjoin $yhi
     }
-    rect metal1 [expr {$xc - 0.335}] [expr {$yjoin - 0.13}] [expr {$xc + 0.335}] [expr {$yjoin + 0.13}]
+    rect metal1 [expr {$xc - $sd - 0.08}] [expr {$yjoin - 0.13}] [expr {$xc + $sd + 0.08}] [expr {$yjoin + 0.13}]
     return $yjoin
 }
 
@@ -145,17 +156,18 @@ foreach bit $pairs {
 foreach c {0 25} {
     set y [unitcolumn $c {1 2 3 4} bottom]
     set xc [colx $c]
-    rect metal1 [expr {$xc - 0.335}] 0.25 [expr {$xc + 0.335}] [expr {$y + 0.13}]
+    rect metal1 [expr {$xc - $sd - 0.08}] 0.25 [expr {$xc + $sd + 0.08}] [expr {$y + 0.13}]
 }
 
-# DIP and DIN buses, equal length
-set buswest [expr {[colx 1] - 0.3}]
-set buseast [expr {[colx 24] + 0.2}]
-hwire metal1 $buswest $buseast [expr {$ytop + $busgap}] 0.16
-hwire metal1 $buswest $buseast [expr {$ybot - $busgap}] 0.16
+# DIP and DIN buses, each from its first gate contact to its last, so the two
+# are equally long and each is the other's image about the array centre
+set ydip [expr {$ytop + $busgap}]
+set ydin [expr {$ybot - $busgap}]
+hwire metal1 [expr {[colx 1] - 0.15}] [expr {[colx 23] + 0.15}] $ydip 0.16
+hwire metal1 [expr {[colx 2] - 0.15}] [expr {[colx 24] + 0.15}] $ydin 0.16
 
 # SUPPLY RAILS AND TIES
-set xlogic  30.0
+set xlogic  [expr {[colx 25] + 1.5}]
 set xedge   [expr {$xlogic + 0.6 + 10 * 1.2 + 1.2}]
 set yvdd    [expr {$ytop + 4.0}]
 rect metal1 0 0 $xedge 0.5
@@ -273,8 +285,8 @@ via3 $xvdd [expr {$yvdd + 0.25}]
 rect metal4 [expr {$xvdd - 0.1}] [expr {[lower 5] - 0.15}] [expr {$xvdd + 0.1}] [expr {$yvdd + 0.4}]
 
 # PORTS
-pin DIP metal1 [expr {$buswest + 0.1}] [expr {$ytop + $busgap}]
-pin DIN metal1 [expr {$buswest + 0.1}] [expr {$ybot - $busgap}]
+pin DIP metal1 [expr {[colx 1] + $pitch / 2}] $ydip
+pin DIN metal1 [expr {[colx 2] + $pitch / 2}] $ydin
 pin INP metal1 [expr {$xs - 0.255}] 5.5
 pin INN metal1 [expr {$xs + 0.255}] 5.5
 pin VDD metal1 0.1 [expr {$yvdd + 0.25}]
