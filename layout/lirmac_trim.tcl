@@ -113,14 +113,17 @@ proc unitcolumn {c stripes gate} {
         polycontact $xc [expr {$ybot - $busgap}] 0
         set yjoin $yhi
     }
-    rect metal1 [expr {$xc - $sd - 0.08}] [expr {$yjoin - 0.13}] [expr {$xc + $sd + 0.08}] [expr {$yjoin + 0.13}]
+    # The join bar is Metal2, because one in Metal1 across the gate put 0.2 fF
+    # more on Di.
+    via1 [expr {$xc - $sd}] $yjoin 0.30 0
+    via1 [expr {$xc + $sd}] $yjoin 0.30 0
+    rect metal2 [expr {$xc - $sd - 0.15}] [expr {$yjoin - 0.15}] [expr {$xc + $sd + 0.15}] [expr {$yjoin + 0.15}]
     return $yjoin
 }
 
 # Riser from a column's join bar to its channel track
 proc riser {c yjoin ytrack} {
     set xc [colx $c]
-    via1 $xc $yjoin 0
     via2 $xc $ytrack
     rect metal2 [expr {$xc - 0.1}] [expr {min($yjoin, $ytrack) - 0.145}] \
         [expr {$xc + 0.1}] [expr {max($yjoin, $ytrack) + 0.145}]
