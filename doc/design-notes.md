@@ -433,3 +433,30 @@ and V2.b (0.22 um), so NB's output gate lands in Metal1 on NA's drain via and th
 step across in Metal3. A 0.16 um Metal1 line between a 0.3 um gate contact and a 0.3 um via pad
 left an M1.b notch, and that stretch is drawn 0.3 um wide. A stair in NA pointing up met the SW
 track above it (M2.b, M3.b), so it points down.
+
+**Y8. The 0.15/0.3 um trim units add 1.3 fF to each Di node: 6.13 and 6.15 fF of trim wiring on
+DIP and DIN against 4.87 and 4.90 fF.** Cause: a 0.15 um channel holds no contact, so each island
+is a dogbone 1.04 um long and the columns move from 1.02 to 1.25 um apart (Act.b), which makes
+the buses longer. The 0.3 um gate must also stay full width across the 0.36 um between islands
+(Gat.c). Fix: each bus runs only from its first gate contact to its last, the gate narrows to
+0.13 um past its end caps, and the join bars are Metal2 clear of the gate instead of Metal1
+across it. The first draft, with none of these, gave 6.39 and 6.42 fF and 1.803 / 1.593 ns at ss,
+1.0 V, -40 / 125 C. The drawing as committed gives 1.796 / 1.587 ns
+(`signoff run signoff/lirmac_core.toml`, commit 46ecf25). Each change was extracted with
+`signoff run signoff/lirmac_core.toml --only drc,lvs,pex` on a copy of the script (runs not
+kept), one after the other:
+
+| change | rest of Di, each side | DIP to DIN |
+|---|---|---|
+| first draft | 6.08 fF | 0.31 fF |
+| gate narrowed past the end caps | -0.02 fF | 0 |
+| buses cut to their gate contacts | -0.16 fF | -0.01 fF |
+| join bars in Metal2 | -0.20 fF | +0.13 fF |
+| as committed | 5.70 fF | 0.43 fF |
+
+Each DIN column's join bar, in Metal1 across the gate, shielded the top of that gate from the DIP
+bus, and each DIP column's bar did the same at the bottom. In Metal2 the bars move part of the
+ground capacitance to the other Di node, and the delay still fell by 3.7 ps at -40 C. Dropped:
+the buses 0.45 or 0.80 um from the islands instead of 0.62 um (+0.06 and +0.10 fF), and
+source-drain straps in Metal2 as well, which took 0.11 fF more off ground, added 0.03 fF between
+DIP and DIN and failed DRC.

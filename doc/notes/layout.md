@@ -11,7 +11,7 @@ capacitance only), unless it says otherwise.
 | cell | size | DRC | LVS | wiring |
 |---|---|---|---|---|
 | lirmac_comp | 17.80 x 48.24 um, 858.7 um2 | no violation | 29 devices and 9 ports match | 86.7 fF |
-| lirmac_trim | 43.8 x 11.63 um, 509.4 um2 | no violation | 36 devices and 12 ports match | 100.0 fF |
+| lirmac_trim | 49.55 x 11.63 um, 576.3 um2 | no violation | 36 devices and 12 ports match | 110.9 fF |
 
 ## lirmac_comp
 
@@ -51,9 +51,11 @@ capacitance only), unless it says otherwise.
   track, DIPB, OUTP, so each net has the same neighbours as its partner. Below PA the two output
   crossings are a track apart. The SW nodes cross at the foot of the latch's channel, and M13's
   and M18's drains reach them in Metal3 half a pitch outside the rows.
-- With this latch the extracted delay is 1.931 / 1.689 ns at ss, 1.0 V, -40 / 125 C, against
-  1.916 / 1.673 ns with the mirrored latch. Design note Y5 gives the cause. Kickback
-  (`signoff sim signoff/lirmac.toml kickback --corner ff`) is 1.2004 / 1.0695 mV.
+- With 0.3/0.13 um trim units and a 0.5 um tail, the cross-quad latch gave an extracted delay of
+  1.931 / 1.689 ns at ss, 1.0 V, -40 / 125 C, against 1.916 / 1.673 ns with the mirrored latch.
+  Design note Y5 gives the cause. With the 0.15/0.3 um trim units and the tail M0 at 0.55 um the
+  delay is 1.796 / 1.587 ns, and the kickback
+  (`signoff sim signoff/lirmac.toml kickback --corner ff`) is 1.358 / 1.110 mV.
 - Substrate ties run across the cell at y = 12.05 um and at the top, n-well ties in both wells.
 - Ports are on Metal3 (DIP/DIN at x = -+6.0 um, INP/INN at -+7.0 um, OUTP/OUTN on their risers
   at -+0.96 um). The inner nets TAIL, DIPB, DINB, SWP, SWN, CKS and CKSB are labelled, so the
@@ -65,16 +67,37 @@ capacitance only), unless it says otherwise.
 
 ![lirmac_trim](../lirmac_trim_layout.png)
 
-- Each unit is a 0.3/0.13 um finger on its own island, up to four islands under one vertical gate.
-  Twelve column pairs, each a DIP column beside a DIN column, in the bit order
+- Each unit is a 0.15/0.3 um finger on its own island, up to four islands under one vertical gate.
+  A 0.15 um channel holds no contact, so each island is a dogbone whose ends widen to 0.3 um
+  square landings 0.07 um from the gate. Each unit puts 0.20 um2 of diffusion on its X node, as
+  the 0.3/0.13 um unit did. The gate is 0.3 um wide over the islands and 0.13 um wide from the end
+  caps to its contact. Columns are 1.25 um apart, the least that keeps 0.21 um between landings.
+  A column's source-drain straps are joined by a Metal2 bar over its last island, where the
+  riser starts.
+- Twelve column pairs, each a DIP column beside a DIN column, in the bit order
   4 3 4 2 1 0 d 1 2 4 3 4, are point-symmetric, so each bit's DIP units alternate with its DIN
   units. The pedestal and its dummy are the mirrored pair at the centre, and a dummy column ends
   each row.
-- DIP and DIN are one Metal1 bus each, 0.16 um wide and equally long, one above and one below the
-  array. Each column's source and drain leave on the far side, so DIP is crossed only by XN risers
-  and DIN only by XP risers.
+- DIP and DIN are one Metal1 bus each, 0.16 um wide, one above and one below the array. Each runs
+  27.8 um from its first gate contact to its last, so the two buses are equally long and each is
+  the image of the other about the array centre. Each column's source and drain leave on the far
+  side, so DIP is crossed only by XN risers and DIN only by XP risers, eleven each.
 - A full-width ptap strip under VSS keeps every N+ area within about 7 um of a tie.
-- Extracted wiring: DIP 4.87 fF and DIN 4.90 fF.
+- Extracted wiring: DIP 6.13 fF and DIN 6.15 fF, of which 0.43 fF lies between them, against
+  4.87 and 4.90 fF with the 0.3/0.13 um units. Design note Y8 gives the cause.
+- The delay bench prints the trip point at codes 0, 15 and 31 on the extracted comparator and
+  trim. The ss rows are from `signoff run signoff/lirmac_core.toml`, the tt row from
+  `signoff sim signoff/lirmac_core.toml delay --corner tt --at vdd=1.2 --at temp=27`.
+
+| corner | code 0 | code 15 | code 31 | mean step |
+|---|---|---|---|---|
+| tt, 1.2 V, 27 C | -16.16 mV | -0.93 mV | +15.39 mV | 1.02 mV |
+| ss, 1.0 V, -40 C | -7.82 mV | -0.50 mV | +7.32 mV | 0.49 mV |
+| ss, 1.0 V, 125 C | -13.97 mV | -0.88 mV | +13.14 mV | 0.87 mV |
+
+The same tt run with the trim's schematic beside the extracted comparator, in a configuration
+made for the comparison and not kept, gave -19.46 and +18.70 mV, a step of 1.23 mV. The drawn
+trim keeps 83 % of that step (design note Y3).
 
 ## Distance to substrate ties (LU.b)
 
@@ -88,8 +111,8 @@ holds them to 20 um. `tests/test_lub.py` checks the script on small layouts that
 
 | cell | largest distance | worst point |
 |---|---|---|
-| lirmac_comp | 14.392 um | near (-5.80, 26.74) um, midway between the tie row at y = 12.05 um and the top one |
-| lirmac_trim | 6.433 um | near (2.59, 6.83) um |
+| lirmac_comp | 14.673 um | near (-5.80, 27.02) um, midway between the tie row at y = 12.05 um and the top one |
+| lirmac_trim | 6.437 um | near (2.48, 6.83) um |
 
 Both figures are measured on the drawn GDS, in `signoff run signoff/lirmac_core.toml` of commit
-e5d6450.
+46ecf25.
