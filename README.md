@@ -69,28 +69,40 @@ in `signoff/lirmac_core.toml`).
 
 Rows that are not met, and the project's own open items, are listed in `signoff/pending`, which
 CI prints. The drawn cells are signed off on their own by `signoff run signoff/lirmac_core.toml`:
-DRC with the kit's KLayout deck, LVS, extraction, the comparator's delay row and the layout
-fault; SIGNOFF PASS in the same CI run. The own script for LU.b and the wide-metal spacing that
-the specification's Rules section asks for is not written, as signoff's DRC already runs those
-rules of the kit's deck (rules_script in `signoff/pending`).
+DRC with the kit's KLayout deck, LVS, extraction, the comparator's delay row, the LU.b row and
+the layout fault. The project's own script `layout/lub.py` measures LU.b as the specification's
+Rules section writes it, the largest distance from any point of an N+ area outside an n-well to
+the nearest substrate tie, and the row lub holds both drawn cells to 20 um. The wide-line spacing
+rules (the kit's M1.e, M1.f, Mn.e, Mn.f and TM2.bR) are signoff's drc, which runs the kit's
+KLayout deck on both cells; its log (`build/signoff/lirmac_core/drc/back.log`) lists each of them
+as executed, with no violation.
+
+No block of lirmac has a feedback amplifier or a self-biased bias, so no stability or start-up row
+applies. VCM comes from outside the macro, the comparator is a clocked latch with no standing
+bias, and the bit cells, plate keepers and control latches are static CMOS bistables.
 
 | cell | size | DRC | LVS |
 |---|---|---|---|
-| lirmac_comp | 17.80 x 42.33 um | no violation | 33 devices, 9 ports match |
-| lirmac_trim | 43.80 x 11.63 um | no violation | 36 devices, 12 ports match |
+| lirmac_comp | 17.80 x 48.24 um | no violation | 29 devices, 9 ports match |
+| lirmac_trim | 49.55 x 11.63 um | no violation | 36 devices, 12 ports match |
+
+The comparator's input pair and the latch's NMOS pair, its tail switches and its PMOS pair are
+cross-quads; `make layout` prints each matched pair's centroid distance into
+`build/layout/lirmac_comp.log` (zero for each of them), and `doc/notes/layout.md` gives their
+finger orders.
 
 ![lirmac_comp](doc/lirmac_comp_layout.png) ![lirmac_trim](doc/lirmac_trim_layout.png)
 
 The review table is `doc/design_review.rst`, the design failures met are in
 `doc/design-notes.md`, each block's record of runs is in `doc/notes/`, and the records run
-outside CI (crossings, the trimmed column under mismatch, the trim walk) are in
-`doc/records.md`.
+outside CI (crossings, the trimmed column under mismatch, the sigma, walk and yield records of
+the one-time trim) are in `doc/records.md`.
 
 ## Set-up
 
 The project needs the tools of this machine kind (ngspice 45, xschem, Magic, netgen, KLayout,
 Icarus Verilog, Yosys and OpenROAD with its flow under `FLOW_HOME`, the IHP SG13G2 kit under
-`PDK_ROOT`, Tcl 8.6, Python 3 with numpy and pytest; matplotlib for `tools/plot_datasheet.py`) and **`signoff`**, the project's
+`PDK_ROOT`, Tcl 8.6, Python 3 with its venv module) and **`signoff`**, the project's
 sign-off tool, which runs the benches at every corner of the locked limits and judges each
 figure. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 everything that failed is on the pending list.
@@ -98,7 +110,11 @@ everything that failed is on the pending list.
     make column     # the main job: the whole macro on transistors at the typical corner
     make test       # what CI runs: own tests, signoff run on each configuration, the pending list
 
-`make test` builds the netlists and layouts first. In the CI run of commit d27e0a7 (a clean
+Both work with an empty HOME and a PATH of `/usr/local/bin:/usr/bin:/bin`. The Python packages
+(numpy, pytest, klayout, and matplotlib for the curves) go into a virtual environment,
+`build/venv`, which make builds once (`make venv`) and puts first on PATH for every recipe, so
+the system Python is never asked to install anything. `make test` builds the netlists and
+layouts first, and draws the datasheet's curves into `build/plots` at its end. In the CI run of commit d27e0a7 (a clean
 clone, 8 cores, the machine otherwise idle) it took 21 min 59 s of wall time and 138.2
 CPU-minutes, against a budget of 30 minutes and 180 CPU-minutes; `.ci/run` prints both at its
 end. `make check` runs the project's own
@@ -111,6 +127,9 @@ tests alone (under a minute). Other targets:
 | `make plots` | the layout pictures in `doc/` from the built GDS |
 | `make review` | the design-review decks |
 | `make crossings`, `make mismatch-column`, `make walk` | the records run outside CI (configurations in `records/`) |
+| `make sigma` | the raw offset before trim on 200 fixed seeds at tt and ss, with each sigma's 95 % upper bound |
+| `make yield` | the model's yield record on the walk and sigma records |
+| `make datasheet-plots` | the datasheet's curves in `doc/` from the last `signoff run` and `make trim-transfer` |
 | `make model-records` | the model's long runs (every N against every T, a random sequence) on parameters characterised at tt and ss |
 | `make trim-transfer` | the trip point at every trim code, tt |
 | `make ctrl` | the control logic's bench at the corners of `doc/notes/ctrl.md` |
@@ -123,13 +142,13 @@ tests alone (under a minute). Other targets:
 | `spice/` | hand-written levels above: `lirmac_column.spice`, `lirmac_ctrl.spice`, `lirmac.spice` (the macro) |
 | `layout/` | one Magic Tcl script for each drawn cell, and `plot.py` (KLayout) for its picture |
 | `benches/` | ngspice decks and command benches; `column.sp`, `column_trimmed.sp`, `power.sp`, `kickback.sp` and `ctrl.sp` are written by `benches/column_check.py`, which also judges the column runs; `model.tcl` characterises the blocks and runs the model |
-| `model/` | the real-number SystemVerilog model of the column and comparator, its bench and its records |
+| `model/` | the real-number SystemVerilog model of the column and comparator, its bench, its records and the yield bench |
 | `rtl/` | the trim sequencer, `lirmac_trimseq.sv` |
 | `tb/` | the sequencer's self-checking bench on the model and its reset test, with their Tcl drivers |
 | `flow/` | the sequencer through the kit's stock OpenROAD flow (`flow.tcl`), its constraints and timing script |
 | `trim/` | the production trim (`production_trim.tcl`) and its bench |
 | `tools/` | generators of the two array schematics, and `plot_datasheet.py`, which draws the datasheet's curves from a signoff run |
 | `signoff/` | `lirmac.toml` (kind models), `lirmac_core.toml` (kind analog, the drawn cells), `lirmac.limits.toml` (the locked copy), `pending` |
-| `records/` | configurations of the records run outside CI |
+| `records/` | configurations of the records run outside CI, and the Tcl that sums the sigma and yield records |
 | `tests/` | the project's own tests of its measurement code (pytest and tcltest), inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | datasheet, review table, design notes, block notes, records, curves and layout pictures |
