@@ -19,9 +19,11 @@ def bisect_trip(decide, lo, hi, tol, dlo=None, dhi=None):
     latch is still balanced at the end of its run (v within the metastable
     window of the trip).  lo and hi must bracket the trip with clear
     decisions (decide(lo) = -1, decide(hi) = +1), else BenchError.  A 0 is
-    accepted only when the points tol either side decide -1 and +1.
-    Decisions already made at lo and hi may be passed as dlo and dhi.
-    Returns the midpoint of the last bracket, within tol/2 of the trip."""
+    accepted only where clear decisions of -1 and +1 stand on its two
+    sides within BALANCED_STEPS doublings of tol; the trip is then the
+    middle of those two points.  Decisions already made at lo and hi may be
+    passed as dlo and dhi.  Returns the midpoint of the last bracket, within
+    tol/2 of the trip, or of the balanced window."""
     if not lo < hi or tol <= 0:
         raise BenchError('bad bracket %r..%r or tol %r' % (lo, hi, tol))
     dlo = decide(lo) if dlo is None else dlo
@@ -39,12 +41,39 @@ def bisect_trip(decide, lo, hi, tol, dlo=None, dhi=None):
         elif d == -1:
             lo = mid
         elif d == 0:
-            if decide(mid - tol) == -1 and decide(mid + tol) == 1:
-                return mid
-            raise BenchError('balanced decision at %g with no clear decision %g either side' % (mid, tol))
+            return balanced_window(decide, mid, tol, lo, hi)
         else:
             raise BenchError('decision %r is not +1, -1 or 0' % (d,))
     return 0.5 * (lo + hi)
+
+
+BALANCED_STEPS = 4
+
+
+def balanced_window(decide, mid, tol, lo, hi):
+    """Middle of the balanced window around mid: each side steps out by
+    tol, 2 tol, 4 tol and 8 tol until it decides clearly, within lo..hi.
+    At ss, 1.0 V, -40 C a draw can stay balanced for the whole run 25 uV
+    from its trip, so one tol either side was not always enough."""
+    edges = []
+    for sign, want, limit in ((-1, -1, lo), (1, 1, hi)):
+        found = None
+        for k in range(BALANCED_STEPS):
+            v = mid + sign * tol * 2 ** k
+            if (v - limit) * sign >= 0:
+                v = limit
+            d = decide(v)
+            if d == want:
+                found = v
+                break
+            if d != 0:
+                raise BenchError('decision %d at %g beside a balanced latch at %g' % (d, v, mid))
+            if v == limit:
+                break
+        if found is None:
+            raise BenchError('balanced decision at %g with no clear decision within %g on one side' % (mid, tol * 2 ** (BALANCED_STEPS - 1)))
+        edges.append(found)
+    return 0.5 * (edges[0] + edges[1])
 
 
 def trim_search(decide_code, nbits=5):

@@ -47,6 +47,26 @@ def test_bisection_accepts_a_balanced_latch_only_at_the_trip():
         cl.bisect_trip(lambda v: 0 if abs(v) < 0.04 else (1 if v > 0 else -1), -0.05, 0.05, 10e-6)
 
 
+@pytest.mark.parametrize('half, left', [(30e-6, 0.0), (30e-6, 20e-6), (70e-6, -40e-6)])
+def test_bisection_centres_a_balanced_window_wider_than_the_resolution(half, left):
+    # a window from trip - half - left to trip + half - left, off centre by left
+    trip = -0.2637e-3
+    centre = trip - left
+
+    def meta(v):
+        return 0 if abs(v - centre) < half else (1 if v > centre else -1)
+    got = cl.bisect_trip(meta, -0.05, 0.05, 25e-6)
+    assert abs(got - centre) <= 25e-6        # within one resolution of the window's middle
+    assert abs(got - trip) <= abs(left) + 25e-6
+
+
+def test_bisection_rejects_a_balanced_window_past_eight_resolutions():
+    def meta(v):
+        return 0 if abs(v - 1e-3) < 250e-6 else (1 if v > 1e-3 else -1)
+    with pytest.raises(cl.BenchError):
+        cl.bisect_trip(meta, -0.05, 0.05, 25e-6)
+
+
 def linear_trim(raw, step):
     """Test-mode decision at code c: offset(c) = raw + (c - 15.5) step, and
     the comparator decides +1 (OUTN falls) when 0 > offset."""
