@@ -12,11 +12,12 @@ namespace eval ::yield {
 }
 
 # WALK RECORD
-# The folder of one point of a walk bench, named CORNER_vdd_V_temp_T by signoff.
+# The folder of one point of a walk bench, named CORNER_temp_T_vdd_V by signoff.
 proc ::yield::point_folder {bench corner vdd temp} {
     set found {}
     foreach dir [glob -nocomplain -types d -directory $bench ${corner}_*] {
-        if {[regexp {_vdd_([-0-9.]+)_temp_([-0-9.]+)$} [file tail $dir] -> v t]
+        set name [file tail $dir]
+        if {[regexp {_vdd_([-0-9.]+)(_|$)} $name -> v] && [regexp {_temp_([-0-9.]+)(_|$)} $name -> t]
             && abs($v - $vdd) < 1e-6 && abs($t - $temp) < 1e-6} {
             lappend found $dir
         }

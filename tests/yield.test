@@ -13,7 +13,7 @@ proc walk_run {name weight {bad {}} {line ""}} {
     foreach bench {offset_p offset_m} {
         foreach point $::yield::POINTS {
             lassign $point corner vdd temp
-            set dir [file join $run spec $bench ${corner}_vdd_${vdd}_temp_$temp]
+            set dir [file join $run spec $bench ${corner}_temp_${temp}_vdd_$vdd]
             file mkdir $dir
             set f [open [file join $dir command.log] w]
             puts $f "step_mv = 0.9"
@@ -49,7 +49,7 @@ test walk-1 {twelve weights in point order and the smallest step} {
 
 test walk-2 {a missing point folder fails} -body {
     set run [walk_run missing 0.7]
-    file delete -force [file join $run spec offset_m ff_vdd_1.32_temp_125]
+    file delete -force [file join $run spec offset_m ff_temp_125_vdd_1.32]
     ::yield::read_walk $run
 } -returnCodes error -match glob -result {0 folders for ff, 1.32 V, 125 C*}
 
