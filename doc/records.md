@@ -1,10 +1,13 @@
 # Records run outside CI
 
-Three configurations in `records/` run benches that CI's budget leaves out. Each is run with
-`signoff run` by a make target and judged against the specification's limits (the walk against
-the plan's 3.5 mV). All are on the macro with the comparator and trim extracted from their layouts
-(Magic, capacitance only) and everything else schematic with estimated wire loads. The figures
-below are from the runs of 2026-12-25 on the netlist of design note L9 (the NAND DOUT latch).
+The configurations in `records/` run benches that CI's budget leaves out. Each is run by a make
+target and judged against the specification's limits, or against the plan's targets where the
+record is the plan's (the walk's 4 mV and weight band). The comparator and trim are extracted from
+their layouts (Magic, capacitance only) and everything else is schematic with estimated wire
+loads. The crossings, the trimmed column and the model's long runs are from the runs of
+2026-12-25 and 2026-12-26 on the comparator and trim before the trim's change of design note C10
+(unit 0.3/0.13 um, tail 0.5 um); the sigma, walk, yield and transfer records are on the drawn
+cells after it.
 
 ## Crossings (`make crossings`)
 
@@ -58,30 +61,74 @@ This record runs at reltol 5e-5 (CI: 1e-4): at 1e-4 the first draw at ss stopped
 ss_cold above) and 18.07 mV (ff, column bench of the CI run of 8cfc539): the trim takes out most of each
 draw's offset.
 
+## The raw offset's spread (`make sigma`)
+
+The offset before trim (offset_raw, mid code, TEST off, extracted comparator and trim) on 200
+fixed mismatch seeds at tt (1.2 V, 27 C) and 200 at ss (1.0 V, -40 C), run on the design of commit 5eeccd0 (trim unit 0.15/0.3 um, tail 0.55 um, the latch pairs in cross-quads).
+`records/sigma.tcl` gives each corner's sample sigma and its 95 % upper bound,
+s sqrt((n - 1) / chi2(0.05, n - 1)).
+
+| corner | n | mean | sigma | sigma, 95 % upper bound |
+|---|---|---|---|---|
+| tt, 1.2 V, 27 C | 200 | -0.025 mV | 2.704 mV | 2.949 mV |
+| ss, 1.0 V, -40 C | 200 | -0.168 mV | 2.612 mV | 2.848 mV |
+
+The design sigma is 2.949 mV, so +-4 design sigma is +-11.8 mV. Six of the ss draws (samples 78,
+88, 99, 111, 128 and 176) first failed their bisection: each latch stayed balanced to the end of
+its 4.5 ns run 25 uV from its trip point. The bench now steps such a window out to eight
+resolutions and takes its middle (design note C3), and those six were rerun by hand through
+`benches/offset.py raw` with signoff's own header and netlist of each sample (the same draw),
+giving -0.262, -1.082, -0.144, -0.188, +0.969 and +3.078 mV. The other 394 are signoff's runs.
+
 ## The trim walk (`make walk`)
 
-A planted input offset of +8 mV and of -8 mV on nominal devices (design review R8), trimmed at
-1.2 V, 27 C by the offset bench's search and read at the offset row's twelve points (tt, ss, ff at
-1.0 and 1.32 V, -40 and 125 C). Rows against the plan's 3.5 mV for the offset after trim with
-its walk. Verdict SIGNOFF FAIL: both rows missed, and listed in `signoff/pending` (trim_walk).
-This run came before the offset bench's `--walk` option (design note L11), when the bench
-measured the trim point, the walk and the weight in every run; `--walk` keeps the same code.
+Planted input offsets of +11.8 and -11.8 mV (4 design sigma) on nominal devices, extracted
+comparator and trim, trimmed at 1.2 V, 27 C by the offset bench's search at each process corner
+and read at the offset row's twelve points. The weight is the step between the code found and the
+next one at the point, over the same step at 1.2 V, 27 C. Run on the design of commit 5eeccd0 (trim unit 0.15/0.3 um, tail 0.55 um, the latch pairs in cross-quads). Verdict SIGNOFF FAIL: all
+four rows missed, listed in `signoff/pending` (trim_walk, trim_weight). Each cell gives the offset
+after trim for +11.8 / -11.8 mV and, in parentheses, the two weights.
 
-| process | +8 mV: left at the trim point | +8 mV: worst after trim (where) | -8 mV: left at the trim point | -8 mV: worst after trim (where) |
-|---|---|---|---|---|
-| tt | -2.29 mV | 4.80 mV (1.0 V, -40 C) | +1.70 mV | 4.41 mV (1.0 V, -40 C) |
-| ss | -3.21 mV | 5.77 mV (1.0 V, -40 C) | +2.66 mV | 5.38 mV (1.0 V, -40 C) |
-| ff | -1.46 mV | 3.80 mV (1.0 V, -40 C) | +0.86 mV | 3.35 mV (1.0 V, -40 C) |
+| corner | code | step at 1.2 V, 27 C | 1.0 V, -40 C | 1.0 V, 125 C | 1.32 V, -40 C | 1.32 V, 125 C |
+|---|---|---|---|---|---|---|
+| tt | 27 / 4 | 1.037 / 1.010 mV | -4.43 / +3.94 mV (0.631 / 0.648) | -0.38 / -0.47 (1.000 / 1.027) | -1.03 / +0.45 (0.921 / 0.946) | +3.45 / -4.41 (1.316 / 1.352) |
+| ss | 29 / 2 | 0.900 / 0.900 mV | -5.43 / +4.98 (0.529 / 0.529) | -0.38 / -0.40 (0.970 / 0.970) | -0.66 / +0.12 (0.939 / 0.909) | +4.22 / -5.13 (1.364 / 1.334) |
+| ff | 26 / 5 | 1.147 / 1.147 mV | -3.75 / +3.21 (0.690 / 0.690) | +0.07 / -0.94 (1.024 / 1.024) | -0.89 / +0.26 (0.928 / 0.928) | +3.40 / -4.38 (1.310 / 1.286) |
 
-The search saturates in every case (code 31 for +8 mV, 0 for -8 mV): the extracted trim's range
-at 1.2 V, 27 C is about 6.3 mV at tt and 5.3 mV at ss, short of 8 mV, because its step is 0.48 to
-0.50 mV against the plan's 0.8 to 1.2 mV (trim_step; design note Y3). The walk of the trimmed
-amount from the trim point is -2.55 to +2.21 mV (+8 mV) and -2.43 to +2.72 mV (-8 mV), worst at
-1.0 V, -40 C and at 1.32 V, 125 C; the plan budgets +45 % and -30 % of the trimmed amount. The
-step read at each point (one code either side) falls from 0.52 to 0.57 mV at 1.32 V, 125 C to
-0.15 mV at ss, 1.0 V, -40 C: the trim's weight follows the tail current. The offset row itself
-holds (1.57 mV worst of 120 draws in the CI run of 8cfc539, extracted) because the raw offsets of the draws
-are small.
+No search saturated. Against the plan's targets (4 mV after trim, weight 0.75 to 1.25), seven
+results miss the offset and twelve the weight, all at 1.0 V, -40 C and at 1.32 V, 125 C. The walk
+of the trimmed amount is -5.2 to +5.4 mV and the weight 0.529 to 1.364: the trimmed amount
+follows the input pair's I / gm, which falls with temperature and supply (design note C10).
+Before the change (+-8 mV planted, unit 0.3/0.13, run of 2026-12-25) every search saturated and
+left up to 5.77 mV, and the weight read 0.3 to 0.45 at ss, 1.0 V, -40 C.
+
+## The yield of the one-time trim (`make yield`)
+
+The model's record: 100 batches of 1000 seeded dies (`model/lirmac_yield_tb.sv`), each drawn at
+the design sigma (2.949 mV, the sigma record), trimmed in Icarus by the sequencer's RTL against
+the comparator model in TEST with 0.21 mV rms of noise (the .noise estimate of the noise row's
+worst corner in the CI run of 56ee1a8), then read at the twelve points through the model's trip
+point, the raw offset plus the trimmed amount times the point's weight. The weights are the walk
+record's, at each point the one further from 1 of the two planted signs, and the step is its
+smallest at 1.2 V, 27 C (0.900 mV, ss), which gives the shortest range. Every die is read at all
+twelve points, so it is counted at every process corner. Model figures, on the walk and sigma
+records of the design of commit 5eeccd0 (trim unit 0.15/0.3 um, tail 0.55 um, the latch pairs in cross-quads).
+
+| point | weight | dies over 5 mV | point | weight | dies over 5 mV |
+|---|---|---|---|---|---|
+| tt, 1.0 V, -40 C | 0.631 | 0 | ss, 1.32 V, -40 C | 0.909 | 0 |
+| tt, 1.0 V, 125 C | 1.027 | 0 | ss, 1.32 V, 125 C | 1.364 | 2 |
+| tt, 1.32 V, -40 C | 0.921 | 0 | ff, 1.0 V, -40 C | 0.690 | 0 |
+| tt, 1.32 V, 125 C | 1.352 | 1 | ff, 1.0 V, 125 C | 1.024 | 0 |
+| ss, 1.0 V, -40 C | 0.529 | 40 | ff, 1.32 V, -40 C | 0.928 | 0 |
+| ss, 1.0 V, 125 C | 0.970 | 0 | ff, 1.32 V, 125 C | 1.310 | 0 |
+
+40 of 100,000 comparators exceed 5 mV somewhere (4.0e-4, each of them at ss, 1.0 V, -40 C), none
+saturated, and the worst is 6.20 mV from a raw offset of +12.87 mV. The eight-column macro's
+figure is 1 - (1 - p)^8 = 3.2e-3. The target, 1 in 10,000 comparators, is missed by a factor of
+four (listed in `signoff/pending`: trim_yield). The model takes the raw offset as fixed across
+the points. The part of it that comes from Di-node mismatch walks like the trim, and this record
+does not model that.
 
 ## The model's long runs (`make model-records`)
 
@@ -118,8 +165,8 @@ error as `delay_error_100mv_pct`, which no row reads.
 ## The trim transfer (`make trim-transfer`)
 
 The trip point with TEST off at each of the 32 codes, tt, 1.2 V, 27 C, nominal devices, extracted
-comparator and trim (`offset.py codes`, bisection to 10 uV; run on commit a8617c4, with the
-fast kickback MIMs on CLKC). It runs from -6.326 mV at code 0 to +5.710 mV at code 31, monotonic,
-0.388 mV a code on average. Every step lies between 0.372 and 0.427 mV except the MSB's,
-0.604 mV from code 15 to 16: a DNL of 0.56 step there, against the plan's half step. The curve is
-`doc/plot_trim.png`.
+comparator and trim (`offset.py codes`, bisection to 10 uV), run on the design of commit 5eeccd0 (trim unit 0.15/0.3 um, tail 0.55 um, the latch pairs in cross-quads). It runs from -16.159 mV
+at code 0 to +15.390 mV at code 31, monotonic, 1.018 mV a code on average. Every step lies
+between 1.007 and 1.032 mV except the MSB's, 1.086 mV from code 15 to 16, a DNL of 0.07 step.
+Before the change (unit 0.3/0.13, commit a8617c4) the trim ran from -6.33 to +5.71 mV, 0.388 mV a
+code, with 0.604 mV at the MSB. The curve is `doc/plot_trim.png`.
