@@ -45,11 +45,11 @@ each with the run and the view (schematic or extracted) that made it.
    * - R5
      - The trim unit was too small to build on the Di node, so the step came out 3 to 7 mV.
      - high
-     - MOS-gate trim units (0.3/0.13 um NMOS) switched by their source and drain, bit k with
-       2^k units on each side, complementary.
+     - MOS-gate trim units switched by their source and drain, bit k with 2^k units on each
+       side, complementary; 0.15/0.3 um NMOS since design note C10.
      - ``make trim-transfer`` (trip point at codes 0 to 31, tt, extracted), delay bench at codes
-       0, 15, 31. The extracted step, 0.388 mV on average, is short of the plan's 0.8 mV: listed
-       in ``signoff/pending`` (trim_step).
+       0, 15, 31. The extracted step is 1.018 mV on average (1.086 mV at the MSB), inside the
+       plan's 0.8 to 1.2 mV (``doc/records.md``).
    * - R6
      - The input pair's area did not fit the summing line. Its gate rise at the strobe
        attenuated SUM - REF by 12 %.
@@ -68,8 +68,8 @@ each with the run and the view (schematic or extracted) that made it.
      - high
      - Pedestal in TEST only. Walk budgeted at +45 % and -30 % of the trimmed amount. The offset
        bench prints the trim weight at each point of the walk record.
-     - ``make walk`` (planted +8 and -8 mV, twelve points, extracted core; ``doc/records.md``):
-       missed, 5.77 mV worst against 3.5 mV, listed in ``signoff/pending`` (trim_walk). Offset row.
+     - ``make walk`` (planted +-4 design sigma, twelve points, extracted core; ``doc/records.md``):
+       missed, see Q3. Offset row.
    * - R9
      - The delay budget held one temperature. At 1.0 V the full-rail stages are slow hot.
      - high
@@ -123,3 +123,25 @@ each with the run and the view (schematic or extracted) that made it.
      - Benches launch IN and THR at CLK rise + 1.0 ns.
      - Column, power, kickback and ctrl decks bring IN and THR to their levels at t_V (written
        by ``benches/column_check.py``): 0 errors at every corner.
+   * - Q2
+     - The trim-range target rested on a 30-seed sigma, and the walk figures were misread. A
+       30-seed sigma of 2.84 mV has a 95 % upper bound of 3.82 mV, and the weight of 0.3 came
+       from a saturated search.
+     - high
+     - Sigma from 200 fixed seeds at tt and ss, its upper bound the design sigma. Trim range
+       +-4 design sigma at tt and ss. Weights read with planted offsets inside the range. The
+       macro's figure 1 - (1 - p)^8.
+     - ``make sigma``: 2.704 / 2.612 mV at tt / ss, bound 2.949 mV, so +-11.8 mV. ``make
+       trim-transfer``: -16.16 to +15.39 mV at tt (range met). ``make walk`` at +-11.8 mV: no
+       search saturated. ``make yield``: 4.0e-4 of comparators and 3.2e-3 of macros over 5 mV,
+       against 1e-4 (``signoff/pending``: trim_yield). All in ``doc/records.md``.
+   * - Q3
+     - Weight band, range and planted target could not all hold at 5 bits. A weak-inversion pair
+       has a weight of 1.33 at 125 C.
+     - medium
+     - Weight band 0.75 to 1.25, planted target 4 mV, 5 binary bits kept. A term that cancels
+       the PTAT weight is needed.
+     - ``make walk``: weight 0.529 to 1.364 and up to 5.43 mV left, both missed
+       (``signoff/pending``: trim_weight, trim_walk). Design note C10 records the trials: a
+       longer, narrower unit took the weight from 0.48 to 0.53 at its low end, ideal linear
+       units still walk from 0.68 to 1.35, and fixed loads on Di do not move it.

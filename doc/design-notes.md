@@ -23,7 +23,11 @@ step.
 **C3. (bench) A decision can stay unresolved near the trip.** In a noiseless run at ss -40 C the
 latch can still be balanced at the end of the run within microvolts of the trip. Fix in the
 bisection (benches/comp_lib.py): such a run counts as at the trip only if the points one tolerance
-either side decide clearly both ways; otherwise the bench fails.
+either side decide clearly both ways; otherwise the bench fails. The sigma record (200 draws at
+ss, 1.0 V, -40 C, after C10) found six draws still balanced 25 uV either side of the trip at the
+end of the 4.5 ns run, so each side now steps out by 1, 2, 4 and 8 tolerances until it decides,
+and the trip is the middle of the two clear points; a window wider than that still fails the
+bench. Those six then measured within 16 runs each.
 
 **C4. Deeper weak inversion, tried and dropped.** An input pair of 18/0.33 or a 0.3 um tail made
 the trim step smaller (0.44 mV) and the delay longer (1.66 ns at ss, -40 C) without reducing the
