@@ -144,16 +144,28 @@ The curves are drawn by `tools/plot_datasheet.py` from the run folders.
 
 | cell | size | DRC | LVS |
 |---|---|---|---|
-| lirmac_comp | 17.80 x 42.33 um | no violation | match |
-| lirmac_trim | 43.80 x 11.63 um | no violation | match |
+| lirmac_comp | 17.80 x 48.24 um | no violation | match |
+| lirmac_trim | 49.55 x 11.63 um | no violation | match |
+
+The comparator's input pair and its latch pairs (the NMOS regenerating pair, its tail switches
+and the PMOS pair) are drawn in common centroid as cross-quads. Every N+ area lies within
+14.7 um of a substrate tie in the comparator and within 6.5 um in the trim (LU.b, the project's
+own measure; the limit is 20 um).
 
 ![lirmac_comp](lirmac_comp_layout.png) ![lirmac_trim](lirmac_trim_layout.png)
 
 ## Known limits
 
-- The trim step is 0.388 mV, against the plan's 0.8 to 1.2 mV, so the trim covers about -6.3 to
-  +5.7 mV at 1.2 V, 27 C. A die whose raw offset lies beyond that saturates and is flagged by
-  the sequencer. Planted offsets of +-8 mV left up to 5.77 mV after trim at ss, 1.0 V, -40 C
-  (trim walk record).
+- The trim covers -16.2 to +15.4 mV at tt, 1.2 V, 27 C (1.018 mV a code, `make trim-transfer`),
+  +-4 design sigma of the raw offset (200-seed sigma 2.70 mV at tt and 2.61 mV at ss, upper
+  bound 2.95 mV). A die whose raw offset lies beyond the range is flagged by the sequencer.
+- The trim's weight walks from 0.53 (ss, 1.0 V, -40 C) to 1.36 (ss, 1.32 V, 125 C) of its value at
+  the trim point, so a large raw offset walks with it: planted offsets of +-11.8 mV leave up to
+  5.43 mV after trim (walk record). The model's yield record puts 4.0e-4 of comparators over the
+  5 mV offset limit somewhere in the range, 3.2e-3 of eight-column macros, against a target of
+  1e-4 (`doc/records.md`).
 - The offset and noise figures cover the comparator; the column's capacitor mismatch is a line
   of its own in the design review (R7).
+- No block has a feedback amplifier or a self-biased bias, so no stability or start-up figure
+  applies. VCM is supplied from outside the macro, and the comparator is a clocked latch with no
+  standing bias.
