@@ -243,8 +243,9 @@ Offset of lirmac_comp with its lirmac_trim, on one mismatch sample.
         corner, this sample), then with TEST off and that code the offset by
         bisection at the run's supply and temperature. --walk (make walk)
         adds the offset at 1.2 V, 27 C with that code (the trim point), the
-        walk from it, and the trim weight at the run's point (offset at
-        code + 1 less offset at code; code - 1 at code 31).
+        walk from it, the step at the run's point (offset at code + 1 less
+        offset at code; code - 1 at code 31), the same step at the trim
+        point, and their ratio, the trim's weight at the run's point.
     python3 benches/offset.py raw
         the signed offset at mid code 16 (10000: the MSB alone), TEST off.
     python3 benches/offset.py codes
@@ -255,6 +256,9 @@ $SIGNOFF_NETLIST with only .temp and vdd changed, so all runs of one
 invocation draw the same devices (the header's seed); with --walk the
 offset at 1.2 V, 27 C is measured in both phases and printed with their
 difference.
+A latch still balanced at the end of its run near the trip is stepped
+out by 1, 2, 4 and 8 resolutions on each side until it decides, and the
+trip is the middle of the two clear points (design note C3).
 --planted-mv adds a bench-only source of X mV in series with the
 comparator's INP, after the TEST short, so the search sees it.
 Exits non-zero on any failed simulation or missing result.
