@@ -11,6 +11,10 @@ BP_STEP = 0.2e-9     # solver breakpoints through each decision
 BP_SPAN = 3e-9
 TRIM_CODE = 16       # mid code: TRIM4 = 1
 W_MIXED = 0xB26D     # the mixed pattern (bit i = row i)
+# Kickback with selected rows that store 0 (review_kickw0's case): pairs of
+# (IN, T), the first at -0.5 step, the second at +0.5 step.
+W_KICK0 = 0x00FF
+KICK_W0 = ((0xFFFF, 8), (0xFFFF, 7), (0xFF00, 0), (0xFF01, 0))
 DOUT_VALID = 2.5e-9  # DOUT valid after CLK fall (the plan, section 2)
 LATE = 19.9e-9       # second sample: before the next strobe
 ROWS_PER_SLOT = 8    # writes: 2.2 ns a row (WD, then WWL for 1.5 ns)
@@ -58,9 +62,11 @@ def near_threshold_cases():
 # (rows: list of (row, wd)), with W the weights after it.
 
 def _write_slots(w_new, w_now):
-    rows = [(r, (w_new >> r) & 1) for r in range(16)]
+    """Rows whose weight changes, eight a slot; every row when w_now is None."""
+    rows = [(r, (w_new >> r) & 1) for r in range(16)
+            if w_now is None or (w_new >> r) & 1 != (w_now >> r) & 1]
     slots = []
-    for i in range(0, 16, ROWS_PER_SLOT):
+    for i in range(0, len(rows), ROWS_PER_SLOT):
         slots.append({"kind": "write", "rows": rows[i:i + ROWS_PER_SLOT]})
     return slots
 
@@ -70,7 +76,8 @@ def sequence(part="column"):
 
     part = 'column': the whole sequence; 'power': warm-up, all ones written,
     the 64 back-to-back decisions; 'kickback': warm-up, all ones, then
-    N = T and T + 1 for T = 0, 8, 15."""
+    N = T and T + 1 for T = 0, 8, 15, then rows 8 to 15 cleared and the
+    pairs of KICK_W0, where selected rows store 0."""
     s = [{"kind": "compute", "IN": 0, "THR": 0, "check": False, "label": "warm-up"}]
     if part == "column":
         s += _write_slots(W_MIXED, None)
@@ -103,6 +110,10 @@ def sequence(part="column"):
             for n in (t, t + 1):
                 s.append({"kind": "compute", "IN": ones(n, t), "THR": t,
                           "check": True, "label": "kickback"})
+        s += _write_slots(W_KICK0, 0xFFFF)
+        for inp, t in KICK_W0:
+            s.append({"kind": "compute", "IN": inp, "THR": t, "check": True,
+                      "label": "kickback, selected rows with W = 0"})
     else:
         raise ValueError(part)
     # weights after each slot, and N of each compute slot
@@ -531,6 +542,7 @@ def kickback_deck():
           "let q_c = 0.5 * (v(xdut.xm.ref) + v(xdut.xm.sum))",
           "let q_bad = 0",
           "let q_kmax = 0",
+          "let q_kw0 = 0",
           "let q_cmax = 0",
           "let q_amax = 0",
           "let q_emax = 0"]
@@ -556,8 +568,12 @@ def kickback_deck():
               "let q_kc = max(abs(q_cx - q_c0), abs(q_cn - q_c0))",
               "if q_k > q_kmax",
               "  let q_kmax = q_k",
-              "end",
-              "if q_kc > q_cmax",
+              "end"]
+        if s["IN"] & ~s["W"] & 0xFFFF:
+            L += ["if q_k > q_kw0",
+                  "  let q_kw0 = q_k",
+                  "end"]
+        L += ["if q_kc > q_cmax",
               "  let q_cmax = q_kc",
               "end",
               "let q_del%d = q_dd - q_d0" % j,
@@ -582,9 +598,11 @@ def kickback_deck():
           "  echo \"kickback: a cycle had no decision; no figure\"",
           "else",
           "  let q_kmv = 1000 * q_kmax",
+          "  let q_w0mv = 1000 * q_kw0",
           "  let q_emv = 1000 * q_emax",
           "  let q_cmv = 1000 * q_cmax",
           "  echo \"kickback_mv = $&q_kmv\"",
+          "  echo \"kick_w0_mv = $&q_w0mv\"",
           "  echo \"atten_pct = $&q_amax\"",
           "  echo \"kick_even_mv = $&q_emv\"",
           "  echo \"kick_cm_mv = $&q_cmv\"",

@@ -152,3 +152,84 @@ def test_script_prints_figures():
     assert p.returncode == 0
     assert "errors = 0" in p.stdout
     assert "margin_mv = 13.000" in p.stdout
+
+
+# ---------------------------------------------------------------- kickback
+
+def test_write_slots_write_only_the_rows_that_change():
+    assert [len(x["rows"]) for x in cc._write_slots(0x00FF, None)] == [8, 8]
+    slots = cc._write_slots(0x00FF, 0xFFFF)
+    assert len(slots) == 1
+    assert slots[0]["rows"] == [(r, 0) for r in range(8, 16)]
+    assert cc._write_slots(0x00FF, 0x00FF) == []
+
+
+def test_kickback_sequence_has_selected_rows_storing_zero_in_sign_pairs():
+    judged = [x for x in cc.sequence("kickback") if x["kind"] == "compute" and x["check"]]
+    w0 = [x for x in judged if x["IN"] & ~x["W"] & 0xFFFF]
+    # review_kickw0's case: rows 8..15 selected with W = 0, N = 8 at T = 8 and 7
+    assert {(x["W"], x["IN"], x["N"], x["THR"]) for x in w0} >= {(0x00FF, 0xFFFF, 8, 8), (0x00FF, 0xFFFF, 8, 7)}
+    assert len(judged) % 2 == 0
+    for a, b in zip(judged[0::2], judged[1::2]):
+        assert cc.expected(a["N"], a["THR"]) == 0 and cc.expected(b["N"], b["THR"]) == 1
+        assert (a in w0) == (b in w0)
+
+
+def _kick_run(tmp_path, kicks, split=True):
+    """The kickback deck's own measurement run on sources: REF - SUM is
+    -+18 mV through each pair, SUM takes a kick of kicks[j] volts (a 0.2 ns
+    triangle from CLK fall + 0.1 ns) in judged cycle j, and the outputs split
+    at CLK fall + 0.6 ns (never in the last cycle unless split)."""
+    deck = cc.kickback_deck()
+    tran = next(x for x in deck.splitlines() if x.startswith(".tran"))
+    control = deck[deck.index(".control"):deck.index(".endc") + len(".endc")]
+    slots = cc.sequence("kickback")
+    judged = [k for k, x in enumerate(slots) if x["kind"] == "compute" and x["check"]]
+    assert len(kicks) == len(judged)
+    sum_pts, out_pts = ["0 0.7"], ["0 1.2"]
+    for j, k in enumerate(judged):
+        tf = cc._tfall(k)
+        sum_pts += ["%.4e 0.7" % (tf + 0.1e-9), "%.4e %.6f" % (tf + 0.2e-9, 0.7 - kicks[j]),
+                    "%.4e 0.7" % (tf + 0.3e-9)]
+        if split or j < len(judged) - 1:
+            out_pts += ["%.4e 1.2" % (tf + 0.5e-9), "%.4e 0" % (tf + 0.6e-9),
+                        "%.4e 0" % (tf + 3e-9), "%.4e 1.2" % (tf + 3.1e-9)]
+    ref_pts = ["0 0.682"]
+    for j, k in enumerate(judged):
+        tk = cc.T0 + k * cc.PER
+        ref_pts += ["%.4e %.3f" % (tk, 0.682 if j % 2 == 0 else 0.718),
+                    "%.4e %.3f" % (tk + cc.PER - 1e-9, 0.682 if j % 2 == 0 else 0.718)]
+    lines = ["kickback measurement on sources",
+             ".subckt probe",
+             "vs sum 0 pwl(%s)" % " ".join(sum_pts),
+             "vr ref 0 pwl(%s)" % " ".join(ref_pts),
+             "vp outp 0 1.2",
+             "vn outn 0 pwl(%s)" % " ".join(out_pts),
+             ".ends",
+             ".subckt macro", "xm probe", ".ends",
+             "xdut macro",
+             "vdd vdd 0 1.2",
+             tran, control, ".end"]
+    (tmp_path / "kick.sp").write_text("\n".join(lines) + "\n")
+    p = subprocess.run(["ngspice", "-b", "kick.sp"], cwd=tmp_path, capture_output=True, text=True)
+    got = {}
+    for line in p.stdout.splitlines():
+        w = line.split()
+        if len(w) == 3 and w[1] == "=" and w[0] in ("kickback_mv", "kick_w0_mv"):
+            got[w[0]] = float(w[2])
+    return got
+
+
+@pytest.mark.parametrize("big,small", [(1.3e-3, 0.5e-3), (0.5e-3, 1.3e-3)])
+def test_kickback_deck_reads_the_worst_kick_and_the_worst_with_w0(tmp_path, big, small):
+    # the selected-zero cycles are the last four; the other cycles take the other size
+    n = sum(1 for x in cc.sequence("kickback") if x["kind"] == "compute" and x["check"])
+    kicks = [small] * (n - 4) + [0.2e-3, big, 0.9e-3, 0.3e-3]
+    got = _kick_run(tmp_path, kicks)
+    assert got["kickback_mv"] == pytest.approx(1e3 * max(big, small), abs=0.01)
+    assert got["kick_w0_mv"] == pytest.approx(1e3 * max(big, 0.9e-3), abs=0.01)
+
+
+def test_kickback_deck_gives_no_figure_without_a_decision(tmp_path):
+    n = sum(1 for x in cc.sequence("kickback") if x["kind"] == "compute" and x["check"])
+    assert _kick_run(tmp_path, [0.5e-3] * n, split=False) == {}
