@@ -26,9 +26,12 @@ each with the run and the view (schematic or extracted) that made it.
      - Unselected bottom plates floated, so the total capacitance followed N. INL reached 1.1 to
        1.7 LSB and REF matched SUM only at N = 16.
      - high
-     - A half-latch keeper on every plate, and a hold PMOS per plate gated by RWL[i].
+     - A half-latch keeper on every plate, and a hold PMOS per plate gated by RWL[i]. A
+       selected plate that stays high gets a strong hold once the plates have settled (design
+       note K5).
      - ``review_r2k`` (stack against keeper at sf, -40 C), inl bench with N set by IN and by W,
-       ``review_r2`` (W = 0x00FF, IN = 0xFFFF at ff and fs, 125 C), ``review_kickw0``.
+       ``review_r2`` (W = 0x00FF, IN = 0xFFFF at ff and fs, 125 C), ``review_kickw0``, kickback
+       bench (selected rows with W = 0).
    * - R3
      - Plates were released above VDD by the precharge switch's injection, 2 to 7 mV at
        N = 16, T = 15.

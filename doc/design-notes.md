@@ -161,6 +161,51 @@ restored only the first line, so lirmac_prech (39 ports after RWL0..15 were adde
 with 23 ports and every deck failed with "too many parameters". Fix: the Makefile restores the
 continuation lines too.
 
+**K5. Kickback, attempt 5: selected rows that store 0 floated through the strobe; 1.87 / 1.80 mV
+at ff, -40 / 125 C.** The kickback bench held all ones, so no selected row ever stored 0, while
+review_kickw0 read 2.08 / 2.09 mV with rows 8..15 selected and storing 0. Cause: such a plate is
+held by the keeper alone (about 38 kohm), since its hold PMOS is off (RWL high) and its read stack
+is off (Q = 0), so SUM answers the comparator's common kick (8.6 mV) more slowly than REF, whose
+replica plates sit behind 0.5 um PMOS. Bench: the kickback sequence now clears rows 8..15 after
+its all-ones cycles and adds two pairs with those rows selected: IN = 0xFFFF at T = 8 and 7
+(review_kickw0's case) and IN = 0xFF00, 0xFF01 at T = 0. On the design before this change it read
+1.866 / 1.803 mV (`signoff sim` of the new deck on the old netlists, ff): the T = 0 pair was the
+worst at -40 C, the T = 8 pair at 125 C. Fix: a strong hold on every plate in prech, a PMOS of
+0.5/0.13 um (the hold PMOS's width, so REF's replica still matches) whose gate SG is a NAND of BP
+and RWL[i]. It turns on only for a selected plate that stays high, and late: the NAND's pull-down
+runs through a 0.15/6 um NMOS next to SG. A plate that the read stack pulls down passes VDD -
+|Vtp| first, and the NAND's BP PMOS then holds SG high. REF's 16 VDD plates carry dummies of the
+three strong-hold devices that touch a column plate (the PMOS and the NAND's two BP gates), off as
+in an unselected row. Run: `signoff sim signoff/lirmac.toml kickback --corner ff`: 1.183 / 1.029
+mV at -40 / 125 C, kick_w0_mv 1.183 / 0.980, the all-ones cycles alone 1.179 / 1.029 (from 1.204
+/ 1.066); atten_pct 0.88 / 2.21, kick_cm_mv 8.64 / 8.38. The same deck with rows 1..15 selected and
+storing 0 (N = 0 and 1, T = 0, a scratch copy, not committed) read 1.185 mV at -40 C with whole
+copies of the strong hold on REF.
+Failures on the way (scratch netlists, the new deck, not committed):
+- The slow NMOS (0.15/2 um) below the RWL NMOS: SG fell within 30 ps of RWL, as charge on SG
+  shared at once with that device's channel. On a plate that the stack pulled down SG reached
+  0.61 V at ff, -40 C, so the strong hold fought the stack with 0.7 V on its gate. The slow device
+  went next to SG.
+- With the slow NMOS 0.15/2 um next to SG, at sf, -40 C, 1.0 V SG still dipped to 0.42 V on a
+  falling plate. At 6 um long it stays above 0.94 V.
+- Without dummies on REF the all-ones cycles rose from 1.204 to 1.280 mV at ff, -40 C: the
+  strong hold and its NAND add about 1 fF to every SUM plate. A 1.1 fF cparasitic on each REF VDD
+  plate gave 1.178 mV, a whole copy of the strong hold (RWL input on VSS) 1.181 mV, and the three
+  devices that touch the plate 1.183 mV with half the devices, kept.
+
+The strong hold's enable is a race against the read stack, not a ratio: in DC, enabled at once, it
+would beat the stack (review_r2k at sf, -40 C, 1.0 V: 52.0 uA of strong hold against 49.7 uA of
+stack at VDD / 2; the keeper alone 7.46 uA, 6.7 : 1 as before). Margins from a scratch copy of the
+kickback deck that also writes out BP0, BP8, their SG and RWL0 (`signoff sim` at each corner, not
+committed; the column side as committed, whole copies of the strong hold on REF), BP0 in cycles 8,
+10 and 11, BP8 in cycles 10 and 11:
+
+| corner | plate pulled down: to 0.75 VDD / 0.4 VDD after RWL | its SG, lowest | SG of a plate storing 0: to 0.75 VDD after RWL / at the strobe |
+|---|---|---|---|
+| ff, 1.32 V, -40 C | 33 to 46 / 87 to 112 ps | 0.965 VDD | 0.28 to 0.29 ns / 0.1 mV |
+| sf, 1.0 V, -40 C | 93 to 149 / 373 to 404 ps | 0.946 VDD | 0.52 to 0.56 ns / -0.3 mV |
+| ss, 1.0 V, 125 C | 104 to 156 / 303 to 383 ps | 0.958 VDD | 0.82 to 0.87 ns / 8 mV |
+
 ## Control, macro and benches (lirmac_ctrl, lirmac, benches/column_check.py)
 
 **L1. PHE fell only 0.16 ns before PHB closed** (>= 0.2 ns asked, the plan, section 4), on the

@@ -49,10 +49,14 @@ lirmac review R2: the read stack against the BP keeper (DC)
 One bit cell storing Q = 1 (held by its own write port: WWL = BL = VDD,
 BLB = 0) with RWL on, and the precharge network with PHB off, share one
 forced plate voltage BPX swept from 0 to VDD. i(vstk) is the read stack's
-pull-down, -i(vkp) the keeper's pull-up (its gate from the real inverter
-of BP). The plan asks the stack to win at least 4:1 at sf, -40 C, 1.0 V.
+pull-down; the keeper's pull-up (its gate from the real inverter of BP) is
+read from its own device, because -i(vkp) also carries the strong hold,
+which DC enables at once. The plan asks the stack to win at least 4:1 at
+sf, -40 C, 1.0 V.
 Figures: r2k_istack_ua (stack at BPX = VDD/2), r2k_ikeep_max_ua (the
-keeper's largest current anywhere on the sweep), r2k_ratio = their ratio.
+keeper's largest current anywhere on the sweep), r2k_ratio = their ratio,
+r2k_ihold_max_ua (the strong hold's largest current, were it enabled) and
+r2k_pullup_max_ua (all of prech's pull-up on the plate).
 ```
 
 ## review_r2.sp
@@ -135,10 +139,12 @@ lirmac review: strobe kickback with selected plates whose weight is 0
 ```
 The hold PMOS in prech ties a plate to VDD only while its row is not
 selected (RWL[i] = 0). A selected row whose cell stores 0 (IN = 1, W = 0)
-is held by the keeper alone (about 38 kohm near VDD). This deck sets the
-same count, N = 8, both ways and reads the strobe's kick on SUM - REF:
+was held by the keeper alone (about 38 kohm near VDD); since design note
+K5 the strong hold takes it once the plates have settled. This deck sets
+the same count, N = 8, both ways and reads the strobe's kick on SUM - REF:
    float  W = 0x00FF, IN = 0xFFFF: rows 8..15 selected with weight 0, on
-          the keeper through the strobe (cycles 1 and 2: T = 7 and T = 8)
+          the strong hold through the strobe (cycles 1 and 2: T = 7 and
+          T = 8)
    held   W = 0xFFFF, IN = 0x00FF: rows 8..15 not selected, on the hold
           PMOS (cycles 6 and 7: T = 7 and T = 8)
 Cycles 0 and 5 follow a write slot and are not read. For each read cycle:
@@ -198,6 +204,19 @@ fallback node's highest level in the cycle. The check expects DOUT = 1
 exactly when N >= T + 1; a wrong sample at either time, or a fallback, is an
 error. The margin is V(REF) - V(SUM) at the strobe, signed so that it is
 positive on the right side.
+
+The kickback deck: all ones written, N = T and T + 1 for T = 0, 8, 15,
+then rows 8..15 cleared (a write slot writes only the rows that change)
+and the pairs IN = 0xFFFF at T = 8 and 7, IN = 0xFF00 and 0xFF01 at T = 0,
+whose selected rows 8..15 store 0 (review_kickw0's case and its T = 0
+pair). For each judged cycle it takes the largest |V(REF) - V(SUM) - d0|
+from CLK fall to the decision (|OUTP - OUTN| through VDD/2), d0 being
+V(REF) - V(SUM) at CLK fall. Figures: kickback_mv (the worst cycle; the
+kickback row), kick_w0_mv (the worst cycle with a selected row storing 0),
+atten_pct and kick_even_mv (the part of each pair at the decision that
+follows d0's sign, in % of |d0|, and the part that does not), kick_cm_mv
+(the largest move of (V(REF) + V(SUM)) / 2). A cycle with no decision in
+9.5 ns gives no figure.
 ```
 
 ## comp_lib.py

@@ -12,10 +12,15 @@ fs 1.32 V 125 C; VCM 0.7 V), single-threaded, fixed seeds.
   read stack BP -[RWL]- X -[Q]- VSS of two 0.6/0.13 NMOS; Q only gates the stack.
 - Prech, per plate: precharge PMOS 0.5/0.13 (gate PHBB); hold PMOS 0.5/0.13
   (gate RWL[i], on while the row is not selected); half-latch keeper
-  PMOS 0.15/0.5 gated by a 0.15/0.15 inverter of BP. VCM switches: transmission
+  PMOS 0.15/0.5 gated by a 0.15/0.15 inverter of BP; strong hold PMOS
+  0.5/0.13 whose gate is a NAND of BP and RWL[i] (0.15 um devices, the
+  pull-down through a 0.15/6 NMOS), on for a selected plate that stays high,
+  about 0.3 to 0.9 ns after RWL (design note K5). VCM switches: transmission
   gates N 4/0.13, P 8/0.13 for SUM and for REF. REF replica: 16 Cu on VDD
-  (each behind a 0.5/0.13 PMOS), 15 Cu (each behind two 0.6/0.13 NMOS in
-  series) + half unit (behind 0.15/0.13 NMOS) on VSS, 15 fF dummy of SUM's wire.
+  (each behind a 0.5/0.13 PMOS, with dummies of the strong hold's three
+  plate-side devices),
+  15 Cu (each behind two 0.6/0.13 NMOS in series) + half unit (behind
+  0.15/0.13 NMOS) on VSS, 15 fF dummy of SUM's wire.
 - Thresh: 1, 2, 4, 8 Cu and a 2.53 um half unit (10.0 fF by total
   capacitance), each group's plates driven by two inverters, the last 0.3 um
   N / 0.5 um P per unit (equal to the read stack and the hold PMOS).
@@ -53,7 +58,10 @@ Run with a scratch configuration listing these decks as [[bench]] entries
 
 - R2, stack against keeper (review_r2k, DC sweep of BP, sf -40 C 1.0 V):
   stack 49.7 uA at BP = VDD/2, keeper at most 7.46 uA anywhere on the sweep:
-  6.7 : 1 (at least 4 : 1 asked).
+  6.7 : 1 (at least 4 : 1 asked). With the strong hold (K5) the deck reads
+  the keeper's own current; the strong hold, which DC enables at once, peaks
+  at 52.0 uA and the whole pull-up at 59.4 uA, so it is the enable's delay
+  that lets the stack win (the race is in design note K5).
 - R2, unselected plates (review_r2, W = 0x00FF, IN = 0xFFFF, T = 8, three
   cycles, the first right after the writes): VDD - BP at the strobe, worst of
   rows 8..15: ff 0.25 mV, fs 0.23 mV (within 5 mV asked); worst from 4 ns after
@@ -78,6 +86,12 @@ Run with a scratch configuration listing these decks as [[bench]] entries
   arithmetic for 31 moving units at 0.28 % each gives 0.46 mV; the plan
   expects about 0.4 mV. At 3 sigma, 1.8 mV against the 1.2 mV the plan's
   budget line assumed.
+
+- review_kickw0 after K5 (`signoff sim signoff/lirmac.toml review_kickw0
+  --corner ff --at temp=-40,125 -j 2`): kick_float_mv 1.347 / 1.288,
+  kick_held_mv 1.316 / 1.285 at -40 / 125 C, against 2.08 / 2.09 and
+  1.36 / 1.34 before: rows selected with W = 0 now answer the kick as
+  unselected rows do.
 
 ## Design failures met
 
