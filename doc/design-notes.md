@@ -193,6 +193,11 @@ Failures on the way (scratch netlists, the new deck, not committed):
   plate gave 1.178 mV, a whole copy of the strong hold (RWL input on VSS) 1.181 mV, and the three
   devices that touch the plate 1.183 mV with half the devices, kept.
 
+The runs above are on the comparator before design note C10. With C10's comparator and trim
+(0.55 um tail, both extracted) the new deck read 1.944 / 1.785 mV without the strong hold and
+1.322 / 1.106 mV with it (`signoff sim signoff/lirmac.toml kickback --corner ff` on commits
+45b9e51 and 40ddcad).
+
 The strong hold's enable is a race against the read stack, not a ratio: in DC, enabled at once, it
 would beat the stack (review_r2k at sf, -40 C, 1.0 V: 52.0 uA of strong hold against 49.7 uA of
 stack at VDD / 2; the keeper alone 7.46 uA, 6.7 : 1 as before). Margins from a scratch copy of the

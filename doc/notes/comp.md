@@ -203,3 +203,16 @@ Offset in use (walk from the trim point), mV:
 All within 5 mV; three points miss the review's 3.5 mV (ss and tt at 1.0 V, -40 C; ss at 1.32 V,
 125 C): the walk is up to 52 % of the amount trimmed (ss, 1.0 V, -40 C), against the plan's
 -30 / +45 %. The earlier table above was made before the neutralisers and the 0.3 um trim unit.
+
+### The trim that holds (design note C10)
+
+Short bench outside signoff (a script in /tmp, not committed): the extracted comparator of the
+CI run of 08cd262 with the extracted trim netlist, its unit devices rescaled by hand, nominal
+devices, the comp_lib strobe and bisection to 20 uV, run in parallel processes. Weights are the
+step over codes 12 to 20 at each of the twelve points over the same step at 1.2 V, 27 C; range
+is codes 0 and 31 at 1.2 V, 27 C; delay is 1 mV at code 15 into the delay bench's load at ss,
+1.0 V; kickback is the kickback deck at ff with the same netlists spliced in. The table is in
+design note C10. A 40-seed raw offset of the chosen trial (unit 0.15/0.3, tail 0.55 um) at ss,
+1.0 V, -40 C gave a sigma of 2.53 mV and 30 seeds at tt 2.85 mV; the 200-seed sigma record on the
+drawn cells is in `doc/records.md`.
+
