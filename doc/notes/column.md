@@ -88,8 +88,8 @@ Run with a scratch configuration listing these decks as [[bench]] entries
   budget line assumed.
 
 - review_kickw0 after K5 (`signoff sim signoff/lirmac.toml review_kickw0
-  --corner ff --at temp=-40,125 -j 2`): kick_float_mv 1.347 / 1.288,
-  kick_held_mv 1.316 / 1.285 at -40 / 125 C, against 2.08 / 2.09 and
+  --corner ff --at temp=-40,125 -j 2`): kick_float_mv 1.335 / 1.278,
+  kick_held_mv 1.333 / 1.279 at -40 / 125 C, against 2.08 / 2.09 and
   1.36 / 1.34 before: rows selected with W = 0 now answer the kick as
   unselected rows do.
 

@@ -185,6 +185,16 @@ Comparator and trim extracted. Design note C9 has the cause.
   no fallback; 7 min 47 s. `ctrl --corner ff --at temp=-40`: phe_margin_ns 0.247. `inl --corner sf`:
   gain_mv 27.86, inl_lsb 0.00093 (the inputs' load is unchanged).
 
+### Kickback attempt 5 (strong hold in prech, selected rows storing 0 in the bench)
+
+Comparator and trim extracted, the rest schematic. Design note K5 has the cause and the race
+margins; the comparator is unchanged.
+- The kickback deck with its new pairs (rows 8..15 selected and storing 0), on the netlists before
+  the change: kickback_mv 1.866 / 1.803 at -40 / 125 C. After it, `signoff sim signoff/lirmac.toml
+  kickback --corner ff -j 2`: kickback_mv 1.183 / 1.029, kick_w0_mv 1.183 / 0.980, atten_pct
+  0.88 / 2.21, kick_even_mv 0.14 / 0.11, kick_cm_mv 8.64 / 8.38; 6 min 6 s for both on a shared
+  machine (design note K5 compares the times side by side).
+
 ### Planted +8 mV on the current comparator and trim (R8, S1)
 
 Schematic, nominal devices, a scratch copy of signoff/lirmac.toml whose offset command is
