@@ -32,34 +32,40 @@ Di nodes. The trim is found once, in test mode at 1.2 V and 27 C, and must hold 
 ```
 
 At threshold the injected charge is zero, so SUM sits at VCM whatever the total capacitance is;
-one count moves SUM by VDD Cu / Ctot, about 28.1 mV at 1.0 V (inl bench at ss in the CI run of 56ee1a8;
+one count moves SUM by VDD Cu / Ctot, about 28.1 mV at 1.0 V (inl bench at ss in the CI run of 40ddcad;
 the comparator and trim extracted, the column schematic).
 
 ## Results
 
-Figures of `signoff run signoff/lirmac.toml` in the CI run of commit 56ee1a8 on 2026-12-26
-(`.ci/run` on a clean clone, every corner of the locked limits; verdict SIGNOFF PASS). The comparator and trim are extracted from their layouts (Magic, capacitance only);
-everything else is schematic with estimated wire loads and junction areas on every MOS. The
-datasheet (`doc/datasheet.md`) gives every corner and the main curves.
+Figures of `signoff run signoff/lirmac.toml` in the CI run of commit 40ddcad on 2026-12-26
+(`.ci/run` on a clean clone with an empty HOME, every corner of the locked limits). The comparator
+and trim are extracted from their layouts (Magic, capacitance only); everything else is schematic
+with estimated wire loads and junction areas on every MOS. The datasheet (`doc/datasheet.md`)
+gives every corner and the main curves.
 
 | row (the specification) | limit | figure | where | view | status |
 |---|---|---|---|---|---|
 | function_tt: 64 operations at 50 MS/s, tt | 0 errors | 0 errors of 88 decisions, no fallback, worst margin 16.67 mV | column bench, tt, 1.2 V, 27 C | comparator and trim extracted, the rest schematic | met |
-| function: the same at every corner | 0 errors | 0 errors at tt, ss, ff, sf, fs (margins 16.67, 13.92, 18.08, 13.87, 18.30 mV; no fallback) | column bench | comparator and trim extracted, the rest schematic | met |
-| offset_trimmed: after the 1.2 V, 27 C trim, 10 seeds | <= 5 mV | 1.969 mV worst of 120 (ss, 1.0 V, -40 C, sample 9) | offset bench, tt/ss/ff x 1.0/1.32 V x -40/125 C | extracted | met |
-| delay: 1 mV into 10 fF, ss, 1.0 V | <= 2 ns | 1.916 ns at -40 C, 1.673 ns at 125 C | delay bench, codes 0, 15, 31, both signs | extracted | met |
-| kickback: differential, on SUM - REF, ff | <= 1.5 mV | 1.204 mV at -40 C, 1.066 mV at 125 C | kickback bench | comparator and trim extracted, the rest schematic | met |
+| function: the same at every corner | 0 errors | 0 errors at tt, ss, ff, sf, fs (margins 16.67, 13.97, 18.08, 13.87, 18.30 mV; no fallback) | column bench | comparator and trim extracted, the rest schematic | met |
+| offset_trimmed: after the 1.2 V, 27 C trim, 10 seeds | <= 5 mV | 2.039 mV worst of 120 (ss, 1.0 V, -40 C, sample 4) | offset bench, tt/ss/ff x 1.0/1.32 V x -40/125 C | extracted | met |
+| delay: 1 mV into 10 fF, ss, 1.0 V | <= 2 ns | 1.796 ns at -40 C, 1.587 ns at 125 C | delay bench, codes 0, 15, 31, both signs | extracted | met |
+| kickback: differential, on SUM - REF, ff | <= 1.5 mV | 1.322 mV at -40 C, 1.106 mV at 125 C, both in cycles where selected rows store 0 | kickback bench | comparator and trim extracted, the rest schematic | met |
 | inl: counts 0 to 16 | <= 0.15 LSB | 0.00093 LSB worst (sf); gain 27.86 (sf) to 36.80 mV (fs) a count | inl bench, every corner | comparator and trim extracted as the load, the rest schematic | met |
-| power: column, comparator, control, VCM, tt, 1.2 V, 50 MS/s | <= 100 uW | 90.32 uW: control logic 46.59, column, comparator and trim 43.72, VCM 0.008 | power bench, 64 decisions, all ones stored | comparator and trim extracted, the rest schematic | met |
-| model_delay: model against transistors at 1 mV | within 20 % | 0.91 % worst (ss) | model bench, every corner | model on extracted parameters | met |
-| trim_residual: ten seeds at 1.2 V, 27 C | <= 1 step | 0.553 step worst (seed 4) | trim bench: sequencer RTL under d_cosim with the transistors | extracted | met |
-| noise (stretch): estimate from .noise | <= 1 mV rms | 0.204 mV rms worst (ff) | noise bench, every corner, input pair only | extracted | met |
-| offset_sigma (stretch): before trim, 30 seeds | < 6 mV | 2.842 mV | offset_raw bench, tt | extracted | met |
+| power: column, comparator, control, VCM, tt, 1.2 V, 50 MS/s | <= 100 uW | 92.59 uW: control logic 46.84, column, comparator and trim 45.75, VCM 0.008 | power bench, 64 decisions, all ones stored | comparator and trim extracted, the rest schematic | met |
+| model_delay: model against transistors at 1 mV | within 20 % | 0.44 % worst (ss) | model bench, every corner | model on extracted parameters | met |
+| trim_residual: ten seeds at 1.2 V, 27 C | <= 1 step | 0.446 step worst (seed 1) | trim bench: sequencer RTL under d_cosim with the transistors | extracted | met |
+| noise (stretch): estimate from .noise | <= 1 mV rms | 0.210 mV rms worst (ff) | noise bench, every corner, input pair only | extracted | met |
+| offset_sigma (stretch): before trim, 30 seeds | < 6 mV | 2.946 mV (200 seeds in the sigma record: 2.704 mV) | offset_raw bench, tt | extracted | met |
 | sequencer_bench | 0 failures | 0 of 1000 dies | Icarus, on the model | RTL | met |
 | sequencer_reset | 0 unknown | 0 | Icarus | RTL | met |
 | flow_violations, flow_slack_slow, flow_slack_fast | 0, >= 0, >= 0 | 0 violations, 0.418 ns, 0.141 ns (5 % derate) | stock OpenROAD flow | routed sequencer | met |
 
-The project adds three rows of its own: pin_contract (PHE 0.247 ns after t_V at ff, 1.32 V,
+The trim covers -16.16 to +15.39 mV at tt, 1.2 V, 27 C (1.018 mV a code), +-4 design sigma of the
+raw offset. Its weight walks from 0.53 to 1.36 of its trim-point value over supply and
+temperature, so the model's yield record puts 4.0e-4 of comparators over 5 mV somewhere in the
+range, against the plan's 1e-4 (`doc/records.md`, `signoff/pending`).
+
+The project adds three rows of its own: pin_contract (PHE 0.245 ns after t_V at ff, 1.32 V,
 -40 C), ctrl_function (the control bench's three decisions) and model_function (the model's
 main function at every corner, with the trip point at +-5 mV). Four planted faults are caught:
 the THR bus reversed (ctrl_function), the threshold array's half unit drawn as a full unit

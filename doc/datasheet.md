@@ -81,44 +81,44 @@ transistors and measures the residual offset with TEST off.
 
 ## Characteristics
 
-Figures of `signoff run signoff/lirmac.toml` in the CI run of commit 56ee1a8 (`.ci/run` on a
-clean clone, verdict SIGNOFF PASS). The comparator and trim are extracted from their
+Figures of `signoff run signoff/lirmac.toml` in the CI run of commit 40ddcad (`.ci/run` on a
+clean clone with an empty HOME; every row met). The comparator and trim are extracted from their
 layouts (Magic, capacitance only); the column and the control logic are schematic with estimated
 wire loads and junction areas on every MOS. The corners are tt (1.2 V, 27 C), ss (1.0 V, -40 C),
 ff (1.32 V, 125 C), sf (1.0 V, -40 C) and fs (1.32 V, 125 C).
 
 | row | limit | tt | ss | ff | sf | fs | view |
 |---|---|---|---|---|---|---|---|
-| function: decision errors, 88 decisions at 50 MS/s (worst margin) | 0 | 0 (16.67 mV) | 0 (13.92 mV) | 0 (18.08 mV) | 0 (13.87 mV) | 0 (18.30 mV) | comparator and trim extracted, the rest schematic |
-| offset_trimmed: after the 1.2 V, 27 C trim, 10 seeds at 1.0 and 1.32 V, -40 and 125 C | <= 5 mV | 1.652 mV | 1.969 mV | 1.465 mV | | | extracted |
-| delay: 1 mV into 10 fF, 1.0 V, at -40 / 125 C | <= 2 ns | | 1.916 / 1.673 ns | | | | extracted |
-| kickback: differential, on SUM - REF, at -40 / 125 C | <= 1.5 mV | | | 1.204 / 1.066 mV | | | comparator and trim extracted, the rest schematic |
+| function: decision errors, 88 decisions at 50 MS/s (worst margin) | 0 | 0 (16.67 mV) | 0 (13.97 mV) | 0 (18.08 mV) | 0 (13.87 mV) | 0 (18.30 mV) | comparator and trim extracted, the rest schematic |
+| offset_trimmed: after the 1.2 V, 27 C trim, 10 seeds at 1.0 and 1.32 V, -40 and 125 C | <= 5 mV | 1.863 mV | 2.039 mV | 1.863 mV | | | extracted |
+| delay: 1 mV into 10 fF, 1.0 V, at -40 / 125 C | <= 2 ns | | 1.796 / 1.587 ns | | | | extracted |
+| kickback: differential, on SUM - REF, at -40 / 125 C, with cycles where selected rows store 0 | <= 1.5 mV | | | 1.322 / 1.106 mV | | | comparator and trim extracted, the rest schematic |
 | inl: counts 0 to 16 at T = 8 | <= 0.15 LSB | 0.0008 | 0.0008 | 0.0006 | 0.0009 | 0.0005 | comparator and trim extracted as the load, the rest schematic |
 | column gain (one count) | | 33.46 mV | 28.06 mV | 36.49 mV | 27.86 mV | 36.80 mV | as inl |
-| power: column, comparator, trim, control and VCM, 50 MS/s | <= 100 uW | 90.32 uW | | | | | comparator and trim extracted, the rest schematic |
-| model_delay: model against transistors at 1 mV | <= 20 % | 0.08 % | 0.91 % | 0.49 % | 0.40 % | 0.41 % | model, on extracted parameters |
-| trim_residual: production trim, ten seeds, 1.2 V, 27 C | <= 1 step | 0.553 step | | | | | extracted, sequencer RTL |
-| noise (stretch): estimate from .noise | <= 1 mV rms | 0.150 | 0.103 | 0.204 | 0.110 | 0.198 | extracted, input pair only |
-| offset_sigma (stretch): before trim, 30 seeds | < 6 mV | 2.842 mV | | | | | extracted |
+| power: column, comparator, trim, control and VCM, 50 MS/s | <= 100 uW | 92.59 uW | | | | | comparator and trim extracted, the rest schematic |
+| model_delay: model against transistors at 1 mV | <= 20 % | 0.16 % | 0.44 % | 0.35 % | 0.17 % | 0.37 % | model, on extracted parameters |
+| trim_residual: production trim, ten seeds, 1.2 V, 27 C | <= 1 step | 0.446 step | | | | | extracted, sequencer RTL |
+| noise (stretch): estimate from .noise | <= 1 mV rms | 0.146 | 0.105 | 0.210 | 0.113 | 0.192 | extracted, input pair only |
+| offset_sigma (stretch): before trim, 30 seeds | < 6 mV | 2.946 mV | | | | | extracted |
 | sequencer_bench: 1000 dies on the model | 0 failures | 0 | | | | | RTL and model |
 | sequencer_reset: unknown outputs after reset | 0 | 0 | | | | | RTL |
 | flow_violations: routing | 0 | 0 | | | | | stock OpenROAD flow |
 | flow_slack_slow / flow_slack_fast, 5 % derate | >= 0 ns | 0.418 / 0.141 ns | | | | | routed sequencer |
-| pin_contract (own row): PHE after t_V, 1.32 V, -40 C | >= 0 ns | | | 0.247 ns | | | comparator and trim extracted, the rest schematic |
+| pin_contract (own row): PHE after t_V, 1.32 V, -40 C | >= 0 ns | | | 0.245 ns | | | comparator and trim extracted, the rest schematic |
 | ctrl_function (own row): the control bench's three decisions, 1.32 V, -40 C | 0 | | | 0 | | | as pin_contract |
 | model_function (own row): the model, every N against T = N and N - 1, trip point at +-5 mV | 0 errors | 0 (11.73 mV) | 0 (9.01 mV) | 0 (13.21 mV) | 0 (8.93 mV) | 0 (13.40 mV) | model |
 
-The power splits into 43.72 uW for the column, comparator and trim, 46.59 uW for the control
+The power splits into 45.75 uW for the column, comparator and trim, 46.84 uW for the control
 logic and 0.008 uW from VCM. The drawn cells pass DRC with the kit's KLayout deck and
 LVS (`signoff run signoff/lirmac_core.toml`, SIGNOFF PASS in the same CI run).
 
 The offset row lists the worst of each process's forty runs. The trim residual is the worst of
-ten seeds (seed 4, code 16, 0.205 mV against a 0.370 mV step). The model's margin in the last row
+ten seeds (seed 1, code 13, 0.451 mV against a 1.012 mV step). The model's margin in the last row
 is the smallest noiseless distance of its comparator's input from the trip point.
 
 ## Curves
 
-Column transfer at T = 8 and its INL at each corner (inl bench, CI run of 56ee1a8):
+Column transfer at T = 8 and its INL at each corner (inl bench, CI run of 40ddcad):
 
 ![column transfer](plot_transfer.png)
 
@@ -133,12 +133,12 @@ Offset before trim (offset_raw, 30 seeds at tt, 1.2 V, 27 C) and after the 1.2 V
 
 ![offset](plot_offset.png)
 
-Trim transfer at tt, 1.2 V, 27 C, nominal devices (`make trim-transfer` on commit a8617c4): 0.388 mV
-a code on average, 0.604 mV from code 15 to 16:
+Trim transfer at tt, 1.2 V, 27 C, nominal devices, extracted (`make trim-transfer` on commit
+5eeccd0): 1.018 mV a code on average, 1.086 mV from code 15 to 16:
 
 ![trim transfer](plot_trim.png)
 
-The curves are drawn by `tools/plot_datasheet.py` from the run folders.
+The curves are drawn by `make datasheet-plots` (`tools/plot_datasheet.py`) from the run folders.
 
 ## Layout
 

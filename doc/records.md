@@ -107,7 +107,7 @@ left up to 5.77 mV, and the weight read 0.3 to 0.45 at ss, 1.0 V, -40 C.
 The model's record: 100 batches of 1000 seeded dies (`model/lirmac_yield_tb.sv`), each drawn at
 the design sigma (2.949 mV, the sigma record), trimmed in Icarus by the sequencer's RTL against
 the comparator model in TEST with 0.21 mV rms of noise (the .noise estimate of the noise row's
-worst corner in the CI run of 56ee1a8), then read at the twelve points through the model's trip
+worst corner, 0.210 mV at ff in the CI run of 40ddcad), then read at the twelve points through the model's trip
 point, the raw offset plus the trimmed amount times the point's weight. The weights are the walk
 record's, at each point the one further from 1 of the two planted signs, and the step is its
 smallest at 1.2 V, 27 C (0.900 mV, ss), which gives the shortest range. Every die is read at all
