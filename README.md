@@ -120,10 +120,10 @@ Both work with an empty HOME and a PATH of `/usr/local/bin:/usr/bin:/bin`. The P
 (numpy, pytest, klayout, and matplotlib for the curves) go into a virtual environment,
 `build/venv`, which make builds once (`make venv`) and puts first on PATH for every recipe, so
 the system Python is never asked to install anything. `make test` builds the netlists and
-layouts first, and draws the datasheet's curves into `build/plots` at its end. In the CI run of commit d27e0a7 (a clean
-clone, 8 cores, the machine otherwise idle) it took 21 min 59 s of wall time and 138.2
-CPU-minutes, against a budget of 30 minutes and 180 CPU-minutes; `.ci/run` prints both at its
-end. `make check` runs the project's own
+layouts first, and draws the datasheet's curves into `build/plots` at its end. In the CI run of commit 40ddcad (a clean clone with an empty
+HOME, 8 cores) it took 54 min 32 s of wall time and 347.2 CPU-minutes, over the budget of 30
+minutes and 180 CPU-minutes (listed in `signoff/pending` as ci_budget); `.ci/run` prints both at
+its end. `make check` runs the project's own
 tests alone (under a minute). Other targets:
 
 | target | what |
