@@ -135,7 +135,7 @@ each with the run and the view (schematic or extracted) that made it.
        +-4 design sigma at tt and ss. Weights read with planted offsets inside the range. The
        macro's figure 1 - (1 - p)^8.
      - ``make sigma``: 2.704 / 2.612 mV at tt / ss, bound 2.949 mV, so +-11.8 mV. ``make
-       trim-transfer``: -16.16 to +15.39 mV at tt (range met). ``make walk`` at +-11.8 mV: no
+       trim-transfer``: -16.16 to +15.39 mV at tt, and -14.05 to +13.32 mV at ss (range met). ``make walk`` at +-11.8 mV: no
        search saturated. ``make yield``: 4.0e-4 of comparators and 3.2e-3 of macros over 5 mV,
        against 1e-4 (``signoff/pending``: trim_yield). All in ``doc/records.md``.
    * - Q3

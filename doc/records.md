@@ -169,4 +169,7 @@ comparator and trim (`offset.py codes`, bisection to 10 uV), run on the design o
 at code 0 to +15.390 mV at code 31, monotonic, 1.018 mV a code on average. Every step lies
 between 1.007 and 1.032 mV except the MSB's, 1.086 mV from code 15 to 16, a DNL of 0.07 step.
 Before the change (unit 0.3/0.13, commit a8617c4) the trim ran from -6.33 to +5.71 mV, 0.388 mV a
-code, with 0.604 mV at the MSB. The curve is `doc/plot_trim.png`.
+code, with 0.604 mV at the MSB. The curve is `doc/plot_trim.png`. At ss, 1.2 V, 27 C the delay
+bench's trip points on commit 8c63e0c give -14.047 mV at code 0 and +13.321 mV at code 31
+(`signoff sim signoff/lirmac_core.toml delay --corner ss --at vdd=1.2 --at temp=27`, extracted),
+so the range holds +-4 design sigma (+-11.8 mV) at ss as well.
