@@ -451,6 +451,16 @@ Icarus then counts in seconds. Fix: the production trim compiles it with +timesc
 XSPICE also drops the time-step tolerance to 1 in any deck with digital devices; `set xtrtol=7`
 restores it and made the search about a third faster on a scratch run.
 
+**M4. (record) The first yield run read another run's parameters.** The yield bench includes
+`lirmac_yield_params.svh`, and iverilog found a stale copy in the current folder before the one in
+`-I`: points with a weight of 0.74 showed dies over 5 mV that the equation cannot give. Fix:
+`records/yield.tcl` compiles from its own work folder, so the include is that run's file.
+
+**M5. (build) Two make runs started together broke the virtual environment.** `make sigma` and
+`make trim-transfer`, started a second apart on a clean build, each removed and rebuilt
+`build/venv`, and ensurepip failed. Fix for now: build the venv once with `make venv` before
+starting parallel targets; CI does this in `.ci/run`.
+
 ## Layout (lirmac_comp, lirmac_trim)
 
 **Y1. The first clean comparator layout was 0.4 ns slow: 2.20 ns at ss, 1.0 V, -40 C.** Cause:
