@@ -51,7 +51,7 @@ gives every corner and the main curves.
 | delay: 1 mV into 10 fF, ss, 1.0 V | <= 2 ns | 1.796 ns at -40 C, 1.587 ns at 125 C | delay bench, codes 0, 15, 31, both signs | extracted | met |
 | kickback: differential, on SUM - REF, ff | <= 1.5 mV | 1.322 mV at -40 C, 1.106 mV at 125 C, both in cycles where selected rows store 0 | kickback bench | comparator and trim extracted, the rest schematic | met |
 | inl: counts 0 to 16 | <= 0.15 LSB | 0.00093 LSB worst (sf); gain 27.86 (sf) to 36.80 mV (fs) a count | inl bench, every corner | comparator and trim extracted as the load, the rest schematic | met |
-| power: column, comparator, control, VCM, tt, 1.2 V, 50 MS/s | <= 100 uW | 92.59 uW: control logic 46.84, column, comparator and trim 45.75, VCM 0.008 | power bench, 64 decisions, all ones stored | comparator and trim extracted, the rest schematic | met |
+| power: column, comparator, control, VCM, tt, 1.2 V, 50 MS/s, mean over the power bench's sequence | <= 100 uW | 92.59 uW: control logic 46.84, column, comparator and trim 45.75, VCM 0.008 | power bench, 64 decisions, all ones stored | comparator and trim extracted, the rest schematic | met |
 | model_delay: model against transistors at 1 mV | within 20 % | 0.44 % worst (ss) | model bench, every corner | model on extracted parameters | met |
 | trim_residual: ten seeds at 1.2 V, 27 C | <= 1 step | 0.446 step worst (seed 1) | trim bench: sequencer RTL under d_cosim with the transistors | extracted | met |
 | noise (stretch): estimate from .noise | <= 1 mV rms | 0.210 mV rms worst (ff) | noise bench, every corner, input pair only | extracted | met |

@@ -95,7 +95,7 @@ ff (1.32 V, 125 C), sf (1.0 V, -40 C) and fs (1.32 V, 125 C).
 | kickback: differential, on SUM - REF, at -40 / 125 C, with cycles where selected rows store 0 | <= 1.5 mV | | | 1.322 / 1.106 mV | | | comparator and trim extracted, the rest schematic |
 | inl: counts 0 to 16 at T = 8 | <= 0.15 LSB | 0.0008 | 0.0008 | 0.0006 | 0.0009 | 0.0005 | comparator and trim extracted as the load, the rest schematic |
 | column gain (one count) | | 33.46 mV | 28.06 mV | 36.49 mV | 27.86 mV | 36.80 mV | as inl |
-| power: column, comparator, trim, control and VCM, 50 MS/s | <= 100 uW | 92.59 uW | | | | | comparator and trim extracted, the rest schematic |
+| power: column, comparator, trim, control and VCM, mean over the power bench's 64 decisions with all ones stored, 50 MS/s | <= 100 uW | 92.59 uW | | | | | comparator and trim extracted, the rest schematic |
 | model_delay: model against transistors at 1 mV | <= 20 % | 0.16 % | 0.44 % | 0.35 % | 0.17 % | 0.37 % | model, on extracted parameters |
 | trim_residual: production trim, ten seeds, 1.2 V, 27 C | <= 1 step | 0.446 step | | | | | extracted, sequencer RTL |
 | noise (stretch): estimate from .noise | <= 1 mV rms | 0.146 | 0.105 | 0.210 | 0.113 | 0.192 | extracted, input pair only |
@@ -109,8 +109,11 @@ ff (1.32 V, 125 C), sf (1.0 V, -40 C) and fs (1.32 V, 125 C).
 | model_function (own row): the model, every N against T = N and N - 1, trip point at +-5 mV | 0 errors | 0 (11.73 mV) | 0 (9.01 mV) | 0 (13.21 mV) | 0 (8.93 mV) | 0 (13.40 mV) | model |
 
 The power splits into 45.75 uW for the column, comparator and trim, 46.84 uW for the control
-logic and 0.008 uW from VCM. The drawn cells pass DRC with the kit's KLayout deck and
-LVS (`signoff run signoff/lirmac_core.toml`, SIGNOFF PASS in the same CI run).
+logic and 0.008 uW from VCM. Power grows with the number of plates that move each cycle. With all
+ones stored and every plate moving each cycle, the total with the control logic is over 100 uW,
+while the column, comparator, trim and VCM stay within the specification's 100 uW. The drawn
+cells pass DRC with the kit's KLayout deck and LVS (`signoff run signoff/lirmac_core.toml`,
+SIGNOFF PASS in the same CI run).
 
 The offset row lists the worst of each process's forty runs. The trim residual is the worst of
 ten seeds (seed 1, code 13, 0.451 mV against a 1.012 mV step). The model's margin in the last row
